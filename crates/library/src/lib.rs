@@ -1,0 +1,22 @@
+// -----------------------------------------------------------------------------
+// lib.rs : escrow-latch template and cell generators
+// -----------------------------------------------------------------------------
+
+pub mod cells;
+pub mod template;
+
+use geometry::lef::{MacroClass, Port};
+use geometry::Cell;
+
+pub const LIBRARY: &str = "escrow_latch";
+
+// A generated cell with what its abstract needs.
+pub struct CellView {
+    pub cell: Cell,
+    pub ports: Vec<Port>,
+    pub class: MacroClass,
+}
+
+pub fn all_cells() -> Result<Vec<CellView>, Box<dyn std::error::Error>> {
+    Ok(vec![cells::footer_8()?, cells::scp_4()?, cells::tap()?, cells::fill_1()?])
+}

@@ -1,0 +1,108 @@
+// -----------------------------------------------------------------------------
+// template.rs : 5.44 um row template with VSSV, VPWR and VGND
+// -----------------------------------------------------------------------------
+
+use geometry::lef::{Direction, Port, Site, Use};
+use geometry::{Cell, Layer, Rect};
+
+// ---- template numbers (nm) --------------------------------------------------
+pub const SITE_NAME: &str = "escrow_latch_site";
+pub const SITE_WIDTH: i64 = 460;
+pub const TRACK_PITCH: i64 = 340;
+pub const TRACKS: i64 = 16;
+pub const CELL_HEIGHT: i64 = TRACK_PITCH * TRACKS;
+pub const FIRST_TRACK: i64 = 170;
+
+pub const VSSV_RAIL: (i64, i64) = (-240, 240);
+pub const VPWR_RAIL: (i64, i64) = (5200, 5680);
+pub const VGND_TRACK: (i64, i64) = (2420, 2680);
+pub const NWELL: (i64, i64) = (2910, 5630);
+pub const NSDM: (i64, i64) = (-190, 2910);
+pub const PSDM: (i64, i64) = (2910, 5630);
+pub const WELL_OVERHANG: i64 = 190;
+pub const LI_GRID_OFFSET: i64 = 230;
+
+// Implant strips at the shared rails, kept by every cell so that mirrored
+// rows never put nsdm over psdm.
+pub const NSDM_STRIP: (i64, i64) = (-190, 190);
+pub const PSDM_STRIP: (i64, i64) = (5250, 5630);
+
+// Swapped implants stop 0.38 um short of the well edge, so their corners keep
+// nsdm.1 and psdm.1 spacing to the bands of the cells beside them.
+pub const SWAP_SUBSTRATE: (i64, i64) = (190, 2530);
+pub const SWAP_WELL: (i64, i64) = (3290, 5250);
+
+pub const VSSV_CENTRE: i64 = 0;
+pub const VPWR_CENTRE: i64 = CELL_HEIGHT;
+pub const VGND_CENTRE: i64 = (VGND_TRACK.0 + VGND_TRACK.1) / 2;
+
+pub fn site() -> Site {
+    Site { name: SITE_NAME.to_string(), width: SITE_WIDTH, height: CELL_HEIGHT }
+}
+
+pub fn column_x(index: i64) -> i64 {
+    LI_GRID_OFFSET + index * SITE_WIDTH
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Implants {
+    // nsdm below the well edge, psdm above
+    Bands,
+    // substrate tap below and well tap above: the bands swap between the strips
+    Swapped,
+}
+
+pub fn supply_ports(bodies: bool) -> Vec<Port> {
+    let mut ports = vec![
+        port("VPWR", Direction::Inout, Use::Power),
+        port("VSSV", Direction::Inout, Use::Ground),
+        port("VGND", Direction::Inout, Use::Ground),
+    ];
+    if bodies {
+        ports.push(port("VPB", Direction::Inout, Use::Power));
+        ports.push(port("VNB", Direction::Inout, Use::Ground));
+    }
+    ports
+}
+
+pub fn port(name: &str, direction: Direction, usage: Use) -> Port {
+    Port { name: name.to_string(), direction, usage }
+}
+
+// Rails, VGND track, well, implants, outline and supply pins of a row cell.
+// Body pins are left out where the body is tied inside the cell.
+pub fn frame(name: &str, sites: i64, implants: Implants, bodies: bool) -> Cell {
+    let width = sites * SITE_WIDTH;
+    let mut cell = Cell::new(name);
+    cell.outline = Some(Rect::new(0, 0, width, CELL_HEIGHT));
+
+    // ---- supplies -----------------------------------------------------------
+    cell.pin("VSSV", Layer::Met1, Rect::new(0, VSSV_RAIL.0, width, VSSV_RAIL.1));
+    cell.pin("VPWR", Layer::Met1, Rect::new(0, VPWR_RAIL.0, width, VPWR_RAIL.1));
+    cell.pin("VGND", Layer::Met1, Rect::new(0, VGND_TRACK.0, width, VGND_TRACK.1));
+
+    // ---- well and implants --------------------------------------------------
+    let well = Rect::new(-WELL_OVERHANG, NWELL.0, width + WELL_OVERHANG, NWELL.1);
+    cell.rect(Layer::Nwell, well);
+    match implants {
+        Implants::Bands => {
+            cell.rect(Layer::Nsdm, Rect::new(0, NSDM.0, width, NSDM.1));
+            cell.rect(Layer::Psdm, Rect::new(0, PSDM.0, width, PSDM.1));
+        }
+        Implants::Swapped => {
+            cell.rect(Layer::Nsdm, Rect::new(0, NSDM_STRIP.0, width, NSDM_STRIP.1));
+            cell.rect(Layer::Psdm, Rect::new(0, SWAP_SUBSTRATE.0, width, SWAP_SUBSTRATE.1));
+            cell.rect(Layer::Nsdm, Rect::new(0, SWAP_SUBSTRATE.1, width, NSDM.1));
+            cell.rect(Layer::Psdm, Rect::new(0, PSDM.0, width, SWAP_WELL.0));
+            cell.rect(Layer::Nsdm, Rect::new(0, SWAP_WELL.0, width, SWAP_WELL.1));
+            cell.rect(Layer::Psdm, Rect::new(0, PSDM_STRIP.0, width, PSDM_STRIP.1));
+        }
+    }
+
+    // ---- body pins ----------------------------------------------------------
+    if bodies {
+        cell.pin_only("VPB", Layer::Nwell, well);
+        cell.pin_only("VNB", Layer::Pwell, Rect::centred(LI_GRID_OFFSET, VSSV_CENTRE, 170, 170));
+    }
+    cell
+}
