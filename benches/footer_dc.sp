@@ -17,7 +17,7 @@ xoff 0 vpwr_off vssv_off 0 vpwr_off 0 FOOTER_8
 set num_threads=1
 op
 let ron_ohm = v(vssv_on) / 1e-3
-let ioff_na = -i(vprobe) * 1e9
+let ioff_na = i(vprobe) * 1e9
 print ron_ohm
 print ioff_na
 .endc

@@ -5,10 +5,13 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use characterize::{corners, figures, handcheck};
 use geometry::{gds, lef, Library};
-use library::{all_cells, template, LIBRARY};
+use library::{all_cells, cells, template, LIBRARY};
 
-const USAGE: &str = "usage: escrow build [--out DIR]";
+const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]";
+
+type Result<T> = std::result::Result<T, Box<dyn std::error::Error>>;
 
 fn banner(file: &str) -> String {
     format!(
@@ -17,7 +20,9 @@ fn banner(file: &str) -> String {
     )
 }
 
-fn build(out: &Path) -> Result<(), Box<dyn std::error::Error>> {
+// ---- build --------------------------------------------------------------------
+
+fn build(out: &Path) -> Result<()> {
     let gds_dir = out.join("gds");
     let lef_dir = out.join("lef");
     std::fs::create_dir_all(&gds_dir)?;
@@ -44,32 +49,102 @@ fn build(out: &Path) -> Result<(), Box<dyn std::error::Error>> {
     Ok(())
 }
 
+// ---- hand checks --------------------------------------------------------------
+
+fn report(name: &str, measured: f64, hand: f64, unit: &str, detail: &str) -> Result<bool> {
+    let difference = handcheck::difference(measured, hand)?;
+    let pass = difference <= handcheck::TOLERANCE;
+    println!(
+        "{:<4} {name:<18} extracted {measured:>9.3} {unit:<3} hand {hand:>9.3} {unit:<3} ({detail}) differ {:.1}% (limit {:.0}%)",
+        if pass { "ok" } else { "FAIL" },
+        difference * 100.0,
+        handcheck::TOLERANCE * 100.0,
+    );
+    Ok(pass)
+}
+
+fn hand_checks(values: &Path, out: &Path) -> Result<bool> {
+    let table = figures::read_values(values)?;
+    let limits = corners::read(Path::new("signoff/escrow_latch.limits.toml"))?;
+    let corner = corners::find(&limits, "tt")?;
+
+    let footer = cells::footer_8()?;
+    let scp = cells::scp_4()?;
+    let hand = handcheck::single_devices(
+        out,
+        corner,
+        (&footer.cell, &cells::FOOTER_DEVICE),
+        (&scp.cell, &cells::SCP_DEVICE),
+    )?;
+
+    let ron = figures::lookup(&table, "footer_ron", &corner.name)?;
+    let ion = figures::lookup(&table, "scp_on_current", &corner.name)?;
+    let ioff = figures::lookup(&table, "footer_off_leakage", &corner.name)?;
+    let footer_ok = report(
+        "footer_ron tt",
+        ron,
+        hand.footer_device_ohms + hand.footer_contact_ohms,
+        "ohm",
+        &format!("device {:.1} + contacts {:.1}", hand.footer_device_ohms, hand.footer_contact_ohms),
+    )?;
+    let scp_ok = report(
+        "scp_on_current tt",
+        ion,
+        hand.scp_ma,
+        "mA",
+        &format!("device behind {:.1} ohm of contacts", hand.scp_contact_ohms),
+    )?;
+    let leakage_ok = report("footer_off tt", ioff, hand.footer_off_na, "nA", "device alone")?;
+    Ok(footer_ok && scp_ok && leakage_ok)
+}
+
+// ---- command line -------------------------------------------------------------
+
+fn options(args: &[String], allowed: &[&str]) -> Option<Vec<(String, String)>> {
+    let mut pairs = Vec::new();
+    let mut rest = args.iter();
+    while let Some(key) = rest.next() {
+        let value = rest.next()?;
+        if !allowed.contains(&key.as_str()) {
+            return None;
+        }
+        pairs.push((key.clone(), value.clone()));
+    }
+    Some(pairs)
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    let mut out = PathBuf::from("build");
-    match args.first().map(String::as_str) {
-        Some("build") => {
-            let mut rest = args[1..].iter();
-            while let Some(arg) = rest.next() {
-                match (arg.as_str(), rest.next()) {
-                    ("--out", Some(dir)) => out = PathBuf::from(dir),
-                    _ => {
-                        eprintln!("{USAGE}");
-                        return ExitCode::from(2);
-                    }
-                }
-            }
-            match build(&out) {
-                Ok(()) => ExitCode::SUCCESS,
-                Err(error) => {
-                    eprintln!("escrow build: {error}");
-                    ExitCode::FAILURE
-                }
-            }
-        }
-        _ => {
-            eprintln!("{USAGE}");
-            ExitCode::from(2)
+    let (command, rest) = match args.split_first() {
+        Some((command, rest)) => (command.as_str(), rest),
+        None => ("", &args[..]),
+    };
+    let allowed: &[&str] = match command {
+        "build" => &["--out"],
+        "handcheck" => &["--values", "--out"],
+        _ => &[],
+    };
+    let Some(pairs) = options(rest, allowed).filter(|_| !allowed.is_empty()) else {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    };
+    let get = |key: &str, default: &str| {
+        PathBuf::from(pairs.iter().find(|(k, _)| k == key).map(|(_, v)| v.as_str()).unwrap_or(default))
+    };
+
+    let outcome = match command {
+        "build" => build(&get("--out", "build")).map(|_| true),
+        _ => hand_checks(
+            &get("--values", "build/signoff/escrow_latch/spec/values.csv"),
+            &get("--out", "build/handcheck"),
+        ),
+    };
+    match outcome {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::FAILURE,
+        Err(error) => {
+            eprintln!("escrow {command}: {error}");
+            ExitCode::FAILURE
         }
     }
 }

@@ -1,0 +1,27 @@
+// -----------------------------------------------------------------------------
+// lib.rs : ngspice runs, figures and hand checks
+// -----------------------------------------------------------------------------
+
+pub mod corners;
+pub mod figures;
+pub mod handcheck;
+pub mod ngspice;
+
+use std::fmt;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Error(pub String);
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Error {}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+pub(crate) fn error<T>(message: impl Into<String>) -> Result<T> {
+    Err(Error(message.into()))
+}

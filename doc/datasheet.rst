@@ -1,0 +1,229 @@
+.. -----------------------------------------------------------------------------
+.. datasheet.rst : escrow_latch library datasheet
+.. -----------------------------------------------------------------------------
+
+##############################
+escrow_latch library datasheet
+##############################
+
+1. Library
+==========
+
+escrow_latch is a standard-cell library for sky130A that keeps state in blocks
+whose ground is switched by a footer. Each cell connects to the supply VPWR,
+the switched ground VSSV and the true ground VGND. Footer cells join VSSV to
+VGND in active mode and open in standby, when VSSV rises towards VPWR. Storage
+that must keep its value sits between VPWR and VGND, which never switches, and
+the rest of a block sits between VPWR and VSSV. The substrate is tapped to VGND
+only. The circuits follow *Self-Retention of Data in Power-Gated Circuits*,
+re-sized for the sky130_fd_pr devices.
+
+The cells are generated from device PCells by the project's Rust workspace and
+signed off with ``signoff``. At present the library contains the physical cells
+FOOTER_8, SCP_4, TAP and FILL_1. The retention and isolation cells are open
+items (section 6).
+
+2. Template
+===========
+
+A cell is 5.44 um high (16 tracks of 0.34 um) and a whole number of sites
+wide. The site is ``escrow_latch_site``, 0.46 by 5.44 um, CLASS CORE, SYMMETRY
+Y, so rows alternate R0 and MX and share their VSSV and VPWR rails. The VGND
+track is not shared between rows.
+
+The rails, well and implants are placed at the following heights in the cell.
+
+==========  =====  ===========  ========
+feature     layer  bottom (um)  top (um)
+==========  =====  ===========  ========
+VSSV rail   met1   -0.24        0.24
+VPWR rail   met1   5.20         5.68
+VGND track  met1   2.42         2.68
+n-well      nwell  2.91         5.63
+n implant   nsdm   -0.19        2.91
+p implant   psdm   2.91         5.63
+==========  =====  ===========  ========
+
+The VGND track is 0.26 um wide because a via1 needs that much met1 to meet its
+enclosure rule (via.4a). Signal pins are on li1 on the vertical grid
+x = 0.23 + 0.46 k. The n-well overhangs both cell edges by 0.19 um. Rail mcons
+are kept on the same grid x = 0.23 + 0.46 k to make the cuts of mirrored rows
+coincide.
+
+TAP swaps the implants around its taps. It draws psdm between y = 0.19 and 2.53
+around the substrate tap and nsdm between 3.29 and 5.25 around the well tap. It
+keeps nsdm from -0.19 to 0.19 and psdm from 5.25 to 5.63 to avoid one implant
+over the other where mirrored rows meet. The swapped implants stop 0.38 um
+short of the well edge because their corners must keep nsdm.1 and psdm.1
+spacing to the bands of the neighbouring cells.
+
+TAP cells are placed by OpenROAD's tapcell with a distance of 14 um, so no cell
+is more than 15 um from a tap. TAP has only the ports VPWR, VSSV and VGND
+because its bodies are tied to those rails. Every other cell has VPWR, VSSV,
+VGND, VPB (nwell) and VNB (substrate).
+
+3. Cells
+========
+
+The cells drawn so far have the following sizes and devices.
+
+========  =====  ==========  ===================================================
+cell      sites  width (um)  devices
+========  =====  ==========  ===================================================
+FOOTER_8  11     5.06        eight fingers of nfet_01v8, W 1.60 um, L 0.15 um
+SCP_4     7      3.22        four fingers of pfet_01v8, W 1.80 um, L 0.15 um
+TAP       1      0.46        substrate tap and well tap, no transistors
+FILL_1    1      0.46        none
+========  =====  ==========  ===================================================
+
+3.1 FOOTER_8
+------------
+
+FOOTER_8 is the footer switch. Its drains are on VSSV and its sources on VGND,
+with 4 licons per source and drain column and a met1 strap on each column. A
+via1 with a met2 landing sits on the VGND track at x = 2.53 um, and FOOTER_8
+must be placed under one of the block's met2 VGND straps. The cell has the
+following ports.
+
+=======  =========  ===========  ===========================================
+pin      direction  layer        function
+=======  =========  ===========  ===========================================
+SLEEP_B  input      li1          footer gate, high in active mode
+VPWR     inout      met1         supply rail
+VSSV     inout      met1         switched ground rail, footer drains
+VGND     inout      met1, met2   true ground track and via1 landing
+VPB      inout      nwell        n-well body
+VNB      inout      pwell        substrate body
+=======  =========  ===========  ===========================================
+
+3.2 SCP_4
+---------
+
+SCP_4 is the sleep charge pump, with 5 licons per source and drain column. Its
+sources are on VPWR, and its drains reach VSSV on an li1 plate that runs under
+the VGND track. The cell has the following ports.
+
+=======  =========  ===========  ===========================================
+pin      direction  layer        function
+=======  =========  ===========  ===========================================
+PULSE_B  input      li1          pump gate, low while VSSV is charged
+VPWR     inout      met1         supply rail, pump sources
+VSSV     inout      met1         switched ground rail, pump drains
+VGND     inout      met1         true ground track
+VPB      inout      nwell        n-well body
+VNB      inout      pwell        substrate body
+=======  =========  ===========  ===========================================
+
+3.3 TAP
+-------
+
+TAP ties the n-well to VPWR and the substrate to VGND (LEF class CORE WELLTAP).
+The cell has the following ports.
+
+=======  =========  ===========  ===========================================
+pin      direction  layer        function
+=======  =========  ===========  ===========================================
+VPWR     inout      met1         supply rail and well tap
+VSSV     inout      met1         switched ground rail, no connection inside
+VGND     inout      met1         true ground track and substrate tap
+=======  =========  ===========  ===========================================
+
+3.4 FILL_1
+----------
+
+FILL_1 carries the rails, the VGND track, the well and the implant bands only
+(LEF class CORE SPACER). The cell has the following ports.
+
+=======  =========  ===========  ===========================================
+pin      direction  layer        function
+=======  =========  ===========  ===========================================
+VPWR     inout      met1         supply rail
+VSSV     inout      met1         switched ground rail
+VGND     inout      met1         true ground track
+VPB      inout      nwell        n-well body
+VNB      inout      pwell        substrate body
+=======  =========  ===========  ===========================================
+
+4. Results
+==========
+
+All figures in this section come from the sign-off run of the spine,
+``signoff run signoff/escrow_latch.toml``, tt to fs, on the extracted layout
+netlists. FOOTER_8 and SCP_4 are extracted with resistance and capacitance. The
+corners of that run are listed in the following table.
+
+======  =======  =======  ================
+corner  process  VDD (V)  temperature (°C)
+======  =======  =======  ================
+tt      tt       1.80     25
+ss      ss       1.60     100
+ff      ff       1.95     100
+sf      sf       1.80     25
+fs      fs       1.80     25
+======  =======  =======  ================
+
+The specification rows of the four cells gave the following values. Limits
+are the specification's, and the worst value is given with its corner.
+
+=====================  ============  =====  =====  ======  ======================================================
+row                    limit         tt     worst  corner  condition
+=====================  ============  =====  =====  ======  ======================================================
+footer_ron             max 150 ohm   92.2   134.6  ss      1 mA from VSSV into VGND, SLEEP_B at VDD
+footer_off_leakage     max 50 nA     0.019  1.25   ff      SLEEP_B low, VSSV at VDD
+footer_wake            max 2.0 ns    0.88   1.25   ss      SLEEP_B rising until VSSV is below 5% of VDD, 2 pF on VSSV precharged to VDD
+scp_on_current         min 0.6 mA    1.149  0.808  ss      PULSE_B low, VSSV held at 0 V
+scp_charge             min 97 %      100.2  99.8   ss      VSSV in % of VDD after a 5 ns PULSE_B low pulse into 1 pF, footer off
+tap_supply_isolation   max 1 nA      0      0      all     largest supply current of TAP, VSSV at half VDD
+fill_supply_isolation  max 1 nA      0      0      all     largest supply or body current of FILL_1, VSSV at half VDD
+=====================  ============  =====  =====  ======  ======================================================
+
+The footer off current stays below 1.3 nA at every corner, the largest at ff.
+
+The hand checks of ``escrow handcheck`` compare three of these tt figures with a
+single-device ngspice run. The footer's hand on-resistance adds the contact
+count times the licon and mcon resistance of the kit's Magic technology file
+(185 ohm a licon on n-diffusion, 585 ohm on p-diffusion, 9.3 ohm an mcon). The
+same run gave the following pairs.
+
+==================  =========  =========================================  ==========
+figure              extracted  hand                                       difference
+==================  =========  =========================================  ==========
+footer_ron          92.2 ohm   86.0 ohm (device 64.2, contacts 21.9)      7.2 %
+scp_on_current      1.149 mA   1.174 mA (behind 99.2 ohm of contacts)     2.1 %
+footer_off_leakage  0.019 nA   0.019 nA (device alone)                    0.4 %
+==================  =========  =========================================  ==========
+
+5. Budgets
+==========
+
+CI must end within 60 minutes on a two-core machine. Each step of ``make
+check`` was timed once on two cores (``taskset -c 0,1``) from an empty
+``build/`` and ``target/release/``, with the results in the following table.
+The whole ``make check`` took 147 s in the same way.
+
+==============================================  =============
+step                                            two cores (s)
+==============================================  =============
+``cargo build --release`` (crates cached)       103
+``cargo test --release``                        7
+``escrow build`` (four cells)                   0.1
+``signoff run signoff/escrow_latch.toml``       27
+``escrow handcheck``                            7
+total                                           144
+==============================================  =============
+
+6. Open items
+=============
+
+``signoff/pending`` lists every check, specification row, cell, study and
+release item that is not yet met, each with its reason, and ``make check``
+prints it. In the sign-off run of section 4 the routed, logic, liberty and arcs
+checks stay open because no cell with logic and no routed block exist yet, so
+the verdict of that run is SIGNOFF OPEN.
+
+The same run prints two rows that gate nothing yet (see the design review
+table, section 2). VSSV settles at 86% of VDD at tt and 51% at sf when one
+FOOTER_8 and one SCP_4 are both off (row standby_settled_vssv, below the 90%
+of the power-cycle rows), and a cycle's charge at the 1% average drop arriving
+in 0.3 ns lifts VSSV over one FOOTER_8 by 35% to 44% of VDD (row
+footer_burst_peak, above the 20% of the sriso_bounce row).

@@ -1,0 +1,178 @@
+.. -----------------------------------------------------------------------------
+.. design_review.rst : findings of the plan's design review
+.. -----------------------------------------------------------------------------
+
+##################
+Plan design review
+##################
+
+1. Findings
+===========
+
+The design review of the plan reported ten faults, each with a failing case
+worked through the plan. Each fault is listed in the following table with its
+severity, the fix taken into the plan and the test or run that covers it
+today. Items that are not built yet are on the pending list,
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - In standby with CLK low, the RET device of RDFF_1 pulls its internal
+       clock node to VGND while a VSSV-side driver of the same node is on, which
+       joins VSSV to VGND through about 3.8 kohm per cell and keeps VSSV low.
+       With CLK and RET both high, Q can change while RET is asserted.
+     - high
+     - The internal clock is a NOR2 of n1 and RET on VPWR and VGND, and its
+       complement an inverter on VGND. RLAT4 builds its enable the same way.
+     - Not built yet. The RDFF_1 and RLAT4 power-cycle benches retention_rdff
+       and retention_rlat4, with spec rows rdff_vssv_standby,
+       rdff_standby_current and ``rlat4_*``, which are pending rows.
+   * - 2
+     - HOLDP on an SRISO_2 input that an RLAT4 output drives from VGND turns on
+       at SLEEP_B low and fights every stored 0 for the whole standby. A
+       stronger HOLDP writes a 1 into SRISO_2 before VSSV has risen.
+     - high
+     - Each isolator input is driven by an INV_4 on VSSV, and HOLDP is used
+       only on a primary output driven from VSSV with no isolator.
+     - Not built yet. The block DEF check (``roadmap:block:def_check``).
+   * - 3
+     - With R0 and MX rows each VSSV and VPWR rail is shared by one pair of rows
+       only. Straps on VGND alone leave eight rows with five VSSV and four VPWR
+       pieces, so routed LVS fails and rails without a footer float.
+     - high
+     - pdngen straps all three supplies on met2, and the footer count is taken
+       for one shared VSSV net.
+     - Not built yet. Routed LVS of the register file and the DEF check for
+       one-piece supplies.
+   * - 4
+     - A sign-off configuration with only the central cells cannot judge a
+       block that also uses INV_4, BUF_8, CONB, HOLDP and SCP_4, and the locked
+       Liberty paths name cells it does not list.
+     - high
+     - One configuration, run whole. Cells join it, the Liberty and the block
+       as they are drawn, the central cells first.
+     - ``signoff/escrow_latch.toml`` is the one configuration, and CI runs it
+       whole with ``signoff run signoff/escrow_latch.toml``.
+   * - 5
+     - A VGND track narrower than 0.26 um cannot hold a via1 with its met1
+       enclosure (via.4a). pdngen then drops the via, which cuts rows without a
+       footer off from VGND, or draws a pad that breaks met1 spacing.
+     - medium
+     - The VGND track is 0.26 um (y = 2.42 to 2.68 um), which leaves 0.14 um
+       to minimum wires on the neighbouring tracks, and the pdngen stripe uses
+       the same width.
+     - The template, with sign-off's drc and abutment checks on FOOTER_8,
+       SCP_4, TAP and FILL_1. FOOTER_8 carries a via1 with a met2 landing on
+       the track and passes drc. Routed DRC is not built yet.
+   * - 6
+     - Magic rebuilds nsdm, psdm, hvtp and npc from the device types when it
+       writes GDS. Full-width implant bands in the generated GDS then differ
+       from Magic's output by strips of 0.05 to 0.2 um in each cell.
+     - medium
+     - The .mag writer emits the drawn nsdm, psdm, hvtp and npc as MASKHINTS
+       and the outline as FIXED_BBOX. The PCells draw those layers to contain
+       Magic's grown shapes.
+     - Not built yet. The Release 1 sweep XORs (``roadmap:release1:*``).
+   * - 7
+     - Junction capacitance falls with reverse bias, and loads behind an on
+       pull-down stop following VSSV near VPWR less a threshold. A charge taken
+       at constant capacitance overstates the SCP pulse width by 1.4 to 2 times.
+     - medium
+     - The charge Q(V) is measured on the extracted block with a slow forced
+       ramp, and the pulse width is the integral of dQ / (n I_SCP(V)).
+     - Not built yet. The SCP sizing study (``roadmap:study:scp_sizing``).
+   * - 8
+     - A capacitance-only extraction of FOOTER_8 leaves out about 20 ohm of
+       licon resistance. The on-resistance then reads low at ss, and a block
+       near the limit gets one footer too few.
+     - medium
+     - FOOTER_8 and SCP_4 are extracted with resistance, and the hand check
+       adds the contact count times the kit's contact resistance.
+     - FOOTER_8 and SCP_4 are extracted with ``parasitics = "rc"`` in
+       ``signoff/escrow_latch.toml`` (spec rows footer_ron and scp_on_current).
+       The hand check ``escrow handcheck``, run by ``make check``, compares
+       footer_ron at tt with a single-device DC run plus the contact count
+       times the licon and mcon resistance read from the kit's Magic
+       technology file.
+   * - 9
+     - Stacking the G2 nMOS of SRISO_2 moves the fence level by tens of
+       millivolts on a slow ramp. A design with enough mismatch margin still
+       holds X, so a pass or fail row on X alone misses the fault.
+     - medium
+     - The race bench prints race_margin_mv (the flip level of G1 less the
+       fence level) against a binding minimum, and the fault must fail that
+       row.
+     - Not built yet. Spec row sriso_race_margin and the ``[[fault]]`` entry
+       ``tests/faults/sriso_g2_stacked.patch``.
+   * - 10
+     - Bisection to 1 ps meets sign-off's rule (works at the value, disturbed
+       30% short of it) only for constraints of 3.3 ps or more. The kit's own
+       tables hold setup and hold values near 1 ps.
+     - medium
+     - Constraint bisections run to 0.1 ps.
+     - Not built yet. The characterisation work, with bisection to 0.1 ps.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification raised three cases. Each
+was run as far as the cells drawn so far allow, and is listed in the following
+table. The two benches named there belong to the sign-off configuration as
+printed rows (stretch rows), because the cells that they must be judged against
+are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A constraint bisection that passes whenever the output finally settles
+       converges on the edge of metastability. Clock-to-output there is about
+       100 ps above the Liberty delay, so timing with zero slack can fail.
+     - high
+     - A constraint run passes only when the output settles correctly and its
+       delay stays within 5% of the early-data delay. Sign-off's 30% check
+       stays. Not built yet, because there is no characteriser and no cell
+       with logic.
+     - Open in ``signoff/pending`` under ``escrow_latch:liberty``. The
+       characterisation issue adds the push-out bound and its test.
+   * - 2
+     - After the PULSE_B pulse only leakage holds VSSV. A 1 ms standby run
+       does not show the level at which it settles, and that level can lie
+       below the SRISO_2 fence level.
+     - high
+     - The case holds. Bench ``standby_settle`` solves the operating point of
+       VSSV with one FOOTER_8 and one SCP_4 both off. VSSV settles at 86% of
+       VDD at tt and 51% at sf, below the 90% that the power-cycle rows
+       require at the end of standby. A VSSV keeper or a PULSE_B refresh is
+       chosen when SRISO_2 and the block are drawn.
+     - Row ``standby_settled_vssv`` (printed). Open in ``signoff/pending``
+       under ``escrow_latch:spec:block_*``.
+   * - 3
+     - Footers sized on the cycle-average current let the peak current of a
+       burst drop far more than 1% of VDD, more than the 20% bounce that the
+       SRISO_2 bench applies.
+     - high
+     - The case holds. Bench ``footer_burst`` puts the charge of a 10 ns cycle
+       at the 1% average drop through one FOOTER_8 with 1 pF in 0.3 ns, and
+       VSSV peaks at 35% (ss) to 44% (tt) of VDD. The block's peak VSSV is to
+       be measured and applied in the bounce bench, with footers added if
+       SRISO_2 is disturbed.
+     - Row ``footer_burst_peak`` (printed). Open in ``signoff/pending`` under
+       ``escrow_latch:spec:sriso_*`` and ``roadmap:study:footer_sizing``.
+
+The figures of this table come from the sign-off run
+``signoff run signoff/escrow_latch.toml`` of the spine, tt to fs.
