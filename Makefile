@@ -6,8 +6,11 @@ CARGO   ?= cargo
 ESCROW  := target/release/escrow
 CONFIG  := signoff/escrow_latch.toml
 SIGNOFF ?= signoff
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SWEEPS  := mos_sweep tap_guard_ring_sweep via_stack_sweep
 
-.PHONY: all escrow cells views test signoff handcheck pending check clean
+.PHONY: all escrow cells views sweeps xor test signoff handcheck pending check clean
 
 all: cells
 
@@ -24,10 +27,31 @@ cells: escrow
 views: cells
 	cp build/lef/*.lef lef/
 
+# ---- GDS against .mag ---------------------------------------------------------
+
+sweeps: escrow
+	@for sweep in $(SWEEPS); do $(ESCROW) sweep $$sweep || exit 1; done
+
+# Magic streams each folder of .mag files, and KLayout XORs the result against
+# the gds21 GDS on every layer of either file.
+xor: cells sweeps
+	@status=0; \
+	for folder in build $(addprefix build/sweeps/,$(SWEEPS)); do \
+	    MAG_DIR=$$folder/mag GDS_DIR=$$folder/magic_gds \
+	        magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic/mag_to_gds.tcl \
+	        > $$folder/magic_stream.txt 2>&1 || { echo "xor: Magic failed in $$folder"; status=1; }; \
+	done; \
+	$(PYTHON) scripts/klayout/xor.py --pairs build/cells.pairs --title cells || status=1; \
+	for sweep in $(SWEEPS); do \
+	    $(PYTHON) scripts/klayout/xor.py --pairs build/sweeps/$$sweep/pairs --title $$sweep || status=1; \
+	done; \
+	exit $$status
+
 # ---- checks -------------------------------------------------------------------
 
 test:
 	$(CARGO) test --release --locked
+	bash tests/xor/test_xor.sh
 
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)
@@ -40,7 +64,7 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # Sign-off decides. The pending list and the hand checks are printed either way.
-check: test cells
+check: test xor
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; \

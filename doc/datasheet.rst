@@ -193,7 +193,48 @@ scp_on_current      1.149 mA   1.174 mA (behind 99.2 ohm of contacts)     2.1 %
 footer_off_leakage  0.019 nA   0.019 nA (device alone)                    0.4 %
 ==================  =========  =========================================  ==========
 
-5. Budgets
+5. PCells and views
+===================
+
+Each cell and each PCell is written twice: as GDS through gds21, which is the
+sign-off layout, and as a Magic .mag written as text. The .mag writer derives
+Magic types from the drawn layers with Manhattan region operations (for
+example nmos is diff and poly and nsdm, ndiffc is licon and diff and nsdm).
+The drawn nsdm, psdm, hvtp and npc go into MASKHINTS properties and the outline
+into FIXED_BBOX, because Magic grows those layers again from the devices when
+it writes GDS. Every contact is one cut per tile. The via1 and via2 tiles are
+the cut grown by 0.055 and 0.04 um, the borders with which Magic regenerates
+their cuts.
+
+Magic (``scripts/magic/mag_to_gds.tcl``, the kit's magicrc) streams each .mag
+to GDS, and ``scripts/klayout/xor.py`` XORs it against the gds21 GDS on every
+layer and datatype that either file holds. A layer found in one file only
+counts as a difference. The points are fixed lists in ``tests/cases/``. The run
+of ``make xor`` gave the following counts.
+
+=====================  ======  ===============  ===============
+sweep                  points  layers compared  nonzero shapes
+=====================  ======  ===============  ===============
+cells                  4       51               0
+mos_sweep              42      252              0
+tap_guard_ring_sweep   15      67               0
+via_stack_sweep        9       45               0
+=====================  ======  ===============  ===============
+
+The MOS sweep covers nfet_01v8, pfet_01v8 and pfet_01v8_hvt with 1, 2, 3 and 8
+fingers, W of 0.42, 1.0 and 2.0 um, L of 0.15, 0.25 and 0.5 um, every contact
+count from 1 to the most that fit, and dummy poly on and off. The ring sweep
+holds p+ rings in the substrate and n+ rings in an n-well, from the 0.27 um
+square opening that difftap.3 allows up to 3.0 by 1.5 um, and single taps with
+1 to 4 contacts. The via sweep stacks li1 to met1, met2 and met3 with 1 by 1,
+2 by 2 and 3 by 1 cut arrays.
+
+Magic 8.3.629 prints "Mask-hint property number of values is not divisible by
+four" for every MASKHINTS property, the kit's own tapvpwrvgnd_1 included. The
+hints are applied all the same, as the zero XOR of FILL_1 shows, where the
+implants come from the hints alone.
+
+6. Budgets
 ==========
 
 CI must end within 60 minutes on a two-core machine. Each step of ``make
@@ -212,7 +253,7 @@ step                                            two cores (s)
 total                                           144
 ==============================================  =============
 
-6. Open items
+7. Open items
 =============
 
 ``signoff/pending`` lists every check, specification row, cell, study and

@@ -80,7 +80,10 @@ today. Items that are not built yet are on the pending list,
      - The .mag writer emits the drawn nsdm, psdm, hvtp and npc as MASKHINTS
        and the outline as FIXED_BBOX. The PCells draw those layers to contain
        Magic's grown shapes.
-     - Not built yet. The Release 1 sweep XORs (``roadmap:release1:*``).
+     - ``make xor`` in ``make check``: Magic streams the .mag of every cell and
+       every point of the three Release 1 sweeps, and ``scripts/klayout/xor.py``
+       XORs each against the gds21 GDS on every layer of either file. All 70
+       points give zero shapes.
    * - 7
      - Junction capacitance falls with reverse bias, and loads behind an on
        pull-down stop following VSSV near VPWR less a threshold. A charge taken

@@ -4,11 +4,13 @@
 
 pub mod contacts;
 pub mod mos;
+pub mod rings;
 pub mod rules;
 pub mod taps;
 
 pub use contacts::{mcon, poly_contact, via1};
 pub use mos::{Device, Mos, MosTerminals};
+pub use rings::{guard_ring, via_stack, RingKind};
 pub use taps::{substrate_tap, well_tap};
 
 use std::fmt;

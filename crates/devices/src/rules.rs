@@ -62,3 +62,12 @@ pub const NSD_PSD_ENCLOSE_DIFF: i64 = 125;
 pub const NPC_1_WIDTH: i64 = 270;
 pub const NWELL_1_WIDTH: i64 = 840;
 pub const HVTP_ENCLOSE_GATE: i64 = 180;
+
+// ---- via2 and met3 ----------------------------------------------------------
+pub const VIA2_1_SIZE: i64 = 200;
+pub const VIA2_2_SPACE: i64 = 200;
+pub const VIA2_4_M2_ENCLOSE: i64 = 40;
+pub const VIA2_5_M2_ENCLOSE_ONE: i64 = 85;
+pub const M3_4_ENCLOSE_VIA2: i64 = 65;
+pub const M2_1_WIDTH: i64 = 140;
+pub const M3_1_WIDTH: i64 = 300;

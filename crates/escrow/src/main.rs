@@ -6,10 +6,10 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use characterize::{corners, figures, handcheck};
-use geometry::{gds, lef, Library};
-use library::{all_cells, cells, template, LIBRARY};
+use geometry::{gds, lef, mag, Library};
+use library::{all_cells, cells, sweeps, template, LIBRARY};
 
-const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]";
+const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]";
 
 type Result<T> = std::result::Result<T, Box<dyn std::error::Error>>;
 
@@ -25,8 +25,10 @@ fn banner(file: &str) -> String {
 fn build(out: &Path) -> Result<()> {
     let gds_dir = out.join("gds");
     let lef_dir = out.join("lef");
-    std::fs::create_dir_all(&gds_dir)?;
-    std::fs::create_dir_all(&lef_dir)?;
+    let mag_dir = out.join("mag");
+    for dir in [&gds_dir, &lef_dir, &mag_dir] {
+        std::fs::create_dir_all(dir)?;
+    }
 
     let views = all_cells()?;
     let mut library = Library::new(LIBRARY);
@@ -38,14 +40,52 @@ fn build(out: &Path) -> Result<()> {
     let site_file = format!("{}.lef", site.name);
     lef::write(&lef::site_library(&site), lef_dir.join(&site_file), &banner(&site_file))?;
 
+    let mut pairs = String::new();
     for view in &views {
         let name = &view.cell.name;
         gds::write(&library, name, gds_dir.join(format!("{name}.gds")))?;
+        mag::write(&library, name, &view.ports, mag_dir.join(format!("{name}.mag")))?;
+        pairs.push_str(&pair_line(out, name));
         let abstract_view = lef::abstract_of(&library, name, &view.ports, view.class, &site)?;
         let file = format!("{name}.lef");
         lef::write(&lef::macro_library(vec![abstract_view]), lef_dir.join(&file), &banner(&file))?;
         println!("built {name}");
     }
+    std::fs::write(out.join("cells.pairs"), pairs)?;
+    Ok(())
+}
+
+// The gds21 GDS against the one Magic streams from the .mag into magic_gds/.
+fn pair_line(folder: &Path, name: &str) -> String {
+    let gds = folder.join("gds").join(format!("{name}.gds"));
+    let magic = folder.join("magic_gds").join(format!("{name}.gds"));
+    format!("{} {} {name}\n", gds.display(), magic.display())
+}
+
+// ---- sweeps -------------------------------------------------------------------
+
+fn sweep(name: &str, cases: &Path, out: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(cases.join(format!("{name}.toml")))
+        .map_err(|e| format!("{}: {e}", cases.join(format!("{name}.toml")).display()))?;
+    let points = sweeps::cells(&sweeps::parse(&text)?)?;
+    let folder = out.join(name);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder)?;
+    }
+    std::fs::create_dir_all(folder.join("gds"))?;
+    std::fs::create_dir_all(folder.join("mag"))?;
+
+    let mut pairs = String::new();
+    for cell in points {
+        let point = cell.name.clone();
+        let mut library = Library::new(name);
+        library.add(cell);
+        gds::write(&library, &point, folder.join("gds").join(format!("{point}.gds")))?;
+        mag::write(&library, &point, &[], folder.join("mag").join(format!("{point}.mag")))?;
+        pairs.push_str(&pair_line(&folder, &point));
+    }
+    std::fs::write(folder.join("pairs"), &pairs)?;
+    println!("sweep {name}: {} points in {}", pairs.lines().count(), folder.display());
     Ok(())
 }
 
@@ -122,9 +162,15 @@ fn main() -> ExitCode {
     let allowed: &[&str] = match command {
         "build" => &["--out"],
         "handcheck" => &["--values", "--out"],
+        "sweep" => &["--cases", "--out"],
         _ => &[],
     };
-    let Some(pairs) = options(rest, allowed).filter(|_| !allowed.is_empty()) else {
+    let (sweep_name, rest) = match (command, rest.split_first()) {
+        ("sweep", Some((name, tail))) if !name.starts_with("--") => (name.clone(), tail),
+        ("sweep", _) => (String::new(), rest),
+        _ => (String::new(), rest),
+    };
+    let Some(pairs) = options(rest, allowed).filter(|_| !allowed.is_empty() && (command != "sweep" || !sweep_name.is_empty())) else {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     };
@@ -134,6 +180,7 @@ fn main() -> ExitCode {
 
     let outcome = match command {
         "build" => build(&get("--out", "build")).map(|_| true),
+        "sweep" => sweep(&sweep_name, &get("--cases", "tests/cases"), &get("--out", "build/sweeps")).map(|_| true),
         _ => hand_checks(
             &get("--values", "build/signoff/escrow_latch/spec/values.csv"),
             &get("--out", "build/handcheck"),

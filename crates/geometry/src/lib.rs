@@ -6,10 +6,13 @@ pub mod cell;
 pub mod gds;
 pub mod layers;
 pub mod lef;
+pub mod mag;
+pub mod region;
 pub mod shapes;
 
 pub use cell::{Array, Cell, Instance, Library, Orientation};
 pub use layers::{Layer, Purpose};
+pub use region::Region;
 pub use shapes::{Label, Path, Pin, Point, Rect};
 
 use std::fmt;

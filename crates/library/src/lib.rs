@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod cells;
+pub mod sweeps;
 pub mod template;
 
 use geometry::lef::{MacroClass, Port};
