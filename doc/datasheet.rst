@@ -240,17 +240,17 @@ implants come from the hints alone.
 CI must end within 60 minutes on a two-core machine. Each step of ``make
 check`` was timed once on two cores (``taskset -c 0,1``) from an empty
 ``build/`` and ``target/release/``, with the results in the following table.
-The whole ``make check`` took 147 s in the same way.
+The whole of ``.ci/run`` on a fresh clone, with the crates fetched and the
+packages installed, took 178 s on two cores.
 
 ==============================================  =============
 step                                            two cores (s)
 ==============================================  =============
 ``cargo build --release`` (crates cached)       103
-``cargo test --release``                        7
-``escrow build`` (four cells)                   0.1
-``signoff run signoff/escrow_latch.toml``       27
+``cargo test --release`` and the XOR tests      9
+``make xor`` (cells and three sweeps)           5
+``signoff run signoff/escrow_latch.toml``       32
 ``escrow handcheck``                            7
-total                                           144
 ==============================================  =============
 
 7. Open items
