@@ -38,6 +38,8 @@ pub struct Mos {
     pub contacts: u32,
     pub dummy: bool,
     pub pitch: Option<i64>,
+    // Bit k set leaves column k without contacts, for a node inside a stack.
+    pub bare: u64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -50,7 +52,7 @@ pub struct MosTerminals {
 
 impl Mos {
     pub fn new(device: Device, width: i64, length: i64, fingers: u32) -> Mos {
-        Mos { device, width, length, fingers, contacts: 1, dummy: false, pitch: None }
+        Mos { device, width, length, fingers, contacts: 1, dummy: false, pitch: None, bare: 0 }
     }
 
     // Most contacts that fit in one column of this width.
@@ -160,18 +162,21 @@ impl Mos {
         let mut columns = Vec::new();
         for column in 0..=fingers {
             let cx = x + column * pitch;
-            for index in 0..contacts {
-                let y0 = bottom + index * (LICON_1_SIZE + LICON_2_SPACE);
-                cell.rect(Layer::Licon1, Rect::new(cx - half_licon, y0, cx + half_licon, y0 + LICON_1_SIZE));
-            }
             let strip = Rect::new(
                 cx - half_licon,
                 bottom - LI_5_ENCLOSE_LICON_ONE,
                 cx + half_licon,
                 bottom + span + LI_5_ENCLOSE_LICON_ONE,
             );
-            cell.rect(Layer::Li1, strip);
             columns.push(strip);
+            if self.bare >> column & 1 == 1 {
+                continue;
+            }
+            for index in 0..contacts {
+                let y0 = bottom + index * (LICON_1_SIZE + LICON_2_SPACE);
+                cell.rect(Layer::Licon1, Rect::new(cx - half_licon, y0, cx + half_licon, y0 + LICON_1_SIZE));
+            }
+            cell.rect(Layer::Li1, strip);
         }
         Ok(MosTerminals { diff, gates, columns, dummies })
     }

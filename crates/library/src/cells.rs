@@ -63,6 +63,7 @@ pub const FOOTER_DEVICE: Mos = Mos {
     contacts: 4,
     dummy: false,
     pitch: Some(SITE_WIDTH),
+    bare: 0,
 };
 const FOOTER_DIFF_Y: i64 = 750;
 const FOOTER_BAR_Y: i64 = 310;
@@ -116,6 +117,7 @@ pub const SCP_DEVICE: Mos = Mos {
     contacts: 5,
     dummy: false,
     pitch: Some(SITE_WIDTH),
+    bare: 0,
 };
 const SCP_DIFF_Y: i64 = 3370;
 const SCP_BAR_Y: i64 = 2850;

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod cells;
+pub mod logic;
 pub mod sweeps;
 pub mod template;
 
@@ -19,5 +20,12 @@ pub struct CellView {
 }
 
 pub fn all_cells() -> Result<Vec<CellView>, Box<dyn std::error::Error>> {
-    Ok(vec![cells::footer_8()?, cells::scp_4()?, cells::tap()?, cells::fill_1()?])
+    Ok(vec![
+        logic::isolat_2()?,
+        logic::inv_4()?,
+        cells::footer_8()?,
+        cells::scp_4()?,
+        cells::tap()?,
+        cells::fill_1()?,
+    ])
 }
