@@ -19,9 +19,9 @@ only. The circuits follow *Self-Retention of Data in Power-Gated Circuits*,
 re-sized for the sky130_fd_pr devices.
 
 The cells are generated from device PCells by the project's Rust workspace and
-signed off with ``signoff``. At present the library contains the physical cells
-FOOTER_8, SCP_4, TAP and FILL_1. The retention and isolation cells are open
-items (section 6).
+signed off with ``signoff``. At present the library contains the latch isolator ISOLAT_2,
+the inverter INV_4 and the physical cells FOOTER_8, SCP_4, TAP and FILL_1. The
+other retention cells are open items (section 7).
 
 2. Template
 ===========
@@ -65,18 +65,71 @@ VGND, VPB (nwell) and VNB (substrate).
 3. Cells
 ========
 
-The cells drawn so far have the following sizes and devices.
+Signal li1 and poly keep 0.255 um and 0.105 um from the cell's upper and
+lower edges, where the mirrored row puts its own shapes. Only rail ties on the
+site grid come closer. The cells drawn so far have the following sizes and
+devices.
 
 ========  =====  ==========  ===================================================
 cell      sites  width (um)  devices
 ========  =====  ==========  ===================================================
+ISOLAT_2  10     4.60        eight nfet_01v8 of W 0.65 um and eight pfet_01v8_hvt
+                             of W 1.00 um, L 0.15 um
+INV_4     5      2.30        two nfet_01v8 of W 1.30 um, two pfet_01v8_hvt of
+                             W 1.90 um, L 0.15 um
 FOOTER_8  11     5.06        eight fingers of nfet_01v8, W 1.60 um, L 0.15 um
 SCP_4     7      3.22        four fingers of pfet_01v8, W 1.80 um, L 0.15 um
 TAP       1      0.46        substrate tap and well tap, no transistors
 FILL_1    1      0.46        none
 ========  =====  ==========  ===================================================
 
-3.1 FOOTER_8
+3.1 ISOLAT_2
+------------
+
+ISOLAT_2 is the latch isolator of *Self-Retention of Data in Power-Gated
+Circuits* (Section II-A). G1 is a clocked inverter from A into the latch node
+N1, on while FENCE is low. A keeper clocked inverter closes the loop from N2
+(the inverse of N1) while FENCE is high, and a two-finger inverter drives X,
+so X follows A while FENCE is low and holds while FENCE is high. Every device
+is on VPWR and VGND, and the clocked stacks leave no path from VPWR to VGND
+when A floats between the rails. The devices lie in one n-row below the VGND
+track and one p-row above it. Gates are contacted below the n-row, above the
+p-row, or in the gap above the track where a gate is shared, and N1 and the
+keeper's FB cross over on met1. The cell has the following ports.
+
+=======  =========  ===========  ===========================================
+pin      direction  layer        function
+=======  =========  ===========  ===========================================
+A        input      li1          data from the VSSV domain
+FENCE    input      li1          high holds X
+X        output     li1          isolated output, drive 2
+VPWR     inout      met1         supply rail
+VSSV     inout      met1         switched ground rail, no connection inside
+VGND     inout      met1         true ground track
+VPB      inout      nwell        n-well body
+VNB      inout      pwell        substrate body
+=======  =========  ===========  ===========================================
+
+3.2 INV_4
+---------
+
+INV_4 is an inverter on VPWR and VSSV. Its two fingers share the drain column
+that crosses under the VGND track, and the input is contacted in the gap above
+the track. The cell has the following ports.
+
+=======  =========  ===========  ===========================================
+pin      direction  layer        function
+=======  =========  ===========  ===========================================
+A        input      li1          input
+Y        output     li1          inverted output, drive 4
+VPWR     inout      met1         supply rail
+VSSV     inout      met1         switched ground rail, n-channel sources
+VGND     inout      met1         true ground track, no connection inside
+VPB      inout      nwell        n-well body
+VNB      inout      pwell        substrate body
+=======  =========  ===========  ===========================================
+
+3.3 FOOTER_8
 ------------
 
 FOOTER_8 is the footer switch. Its drains are on VSSV and its sources on VGND,
@@ -96,7 +149,7 @@ VPB      inout      nwell        n-well body
 VNB      inout      pwell        substrate body
 =======  =========  ===========  ===========================================
 
-3.2 SCP_4
+3.4 SCP_4
 ---------
 
 SCP_4 is the sleep charge pump, with 5 licons per source and drain column. Its
@@ -114,7 +167,7 @@ VPB      inout      nwell        n-well body
 VNB      inout      pwell        substrate body
 =======  =========  ===========  ===========================================
 
-3.3 TAP
+3.5 TAP
 -------
 
 TAP ties the n-well to VPWR and the substrate to VGND (LEF class CORE WELLTAP).
@@ -128,7 +181,7 @@ VSSV     inout      met1         switched ground rail, no connection inside
 VGND     inout      met1         true ground track and substrate tap
 =======  =========  ===========  ===========================================
 
-3.4 FILL_1
+3.6 FILL_1
 ----------
 
 FILL_1 carries the rails, the VGND track, the well and the implant bands only
