@@ -32,9 +32,12 @@ today. Items that are not built yet are on the pending list,
      - high
      - The internal clock is a NOR2 of n1 and RET on VPWR and VGND, and its
        complement an inverter on VGND. RLAT4 builds its enable the same way.
-     - Not built yet. The RDFF_1 and RLAT4 power-cycle benches retention_rdff
-       and retention_rlat4, with spec rows rdff_vssv_standby,
-       rdff_standby_current and ``rlat4_*``, which are pending rows.
+     - For ISOLAT_2, which holds its latch on VGND with clocked stacks and no
+       clamp, the power-cycle bench ``retention_isolat`` with rows
+       isolat_vssv_standby and isolat_standby_current, met at all five
+       corners. The RDFF_1 and RLAT4 benches retention_rdff and
+       retention_rlat4 are not built yet (pending rows ``rdff_*`` and
+       ``rlat4_*``).
    * - 2
      - HOLDP on an SRISO_2 input that an RLAT4 output drives from VGND turns on
        at SLEEP_B low and fights every stored 0 for the whole standby. A
