@@ -1,11 +1,21 @@
 // -----------------------------------------------------------------------------
-// lib.rs : ngspice runs, figures and hand checks
+// lib.rs : characterisation, views and hand checks
 // -----------------------------------------------------------------------------
 
+pub mod constraint;
 pub mod corners;
+pub mod deck;
 pub mod figures;
+pub mod flow;
 pub mod handcheck;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
 pub mod ngspice;
+pub mod result;
+pub mod session;
+pub mod tables;
+pub mod verilog;
 
 use std::fmt;
 

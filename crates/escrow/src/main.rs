@@ -5,11 +5,11 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use characterize::{corners, figures, handcheck};
+use characterize::{corners, figures, flow, handcheck, liberty, logic, result, verilog};
 use geometry::{gds, lef, mag, Library};
 use library::{all_cells, cells, sweeps, template, LIBRARY};
 
-const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]";
+const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]\n       escrow characterize CELL --corner NAME [--netlist FILE] [--out DIR]\n       escrow liberty [--results DIR] [--out DIR]\n       escrow verilog [--results DIR] [--out DIR]";
 
 type Result<T> = std::result::Result<T, Box<dyn std::error::Error>>;
 
@@ -138,6 +138,56 @@ fn hand_checks(values: &Path, out: &Path) -> Result<bool> {
     Ok(footer_ok && scp_ok && leakage_ok)
 }
 
+// ---- characterisation --------------------------------------------------------
+
+fn characterize_cell(cell: &str, corner: &str, netlist: Option<PathBuf>, out: &Path) -> Result<()> {
+    let limits = corners::read(Path::new("signoff/escrow_latch.limits.toml"))?;
+    let corner = corners::find(&limits, corner)?;
+    let netlist = netlist.unwrap_or_else(|| PathBuf::from(format!("build/extracted/{cell}.spice")));
+    let outcome = flow::characterize(cell, corner, &netlist, out)?;
+    println!(
+        "characterized {cell} at {} from {} in {:.0} s: {}",
+        corner.name,
+        netlist.display(),
+        outcome.seconds,
+        outcome.path.display()
+    );
+    Ok(())
+}
+
+fn read_results(folder: &Path, corner: &str) -> Result<Vec<result::CellResult>> {
+    let mut results = Vec::new();
+    for cell in logic::CELLS {
+        results.push(result::CellResult::read(&result::path(folder, cell, corner))?);
+    }
+    Ok(results)
+}
+
+// One file for each corner that the limits give a Liberty path.
+fn write_liberty(results: &Path, out: &Path) -> Result<()> {
+    let limits = corners::read(Path::new("signoff/escrow_latch.limits.toml"))?;
+    std::fs::create_dir_all(out)?;
+    for corner in limits.iter().filter(|c| !c.lib.is_empty()) {
+        let file = format!("{}.lib", liberty::library_name(corner));
+        if !corner.lib.iter().any(|path| Path::new(path).file_name() == Some(std::ffi::OsStr::new(&file))) {
+            return Err(format!("corner {} expects {:?}, escrow names it {file}", corner.name, corner.lib).into());
+        }
+        let text = liberty::write(corner, &read_results(results, &corner.name)?)?;
+        std::fs::write(out.join(&file), text)?;
+        println!("wrote {}", out.join(&file).display());
+    }
+    Ok(())
+}
+
+fn write_verilog(results: &Path, out: &Path) -> Result<()> {
+    std::fs::create_dir_all(out)?;
+    for (file, text) in verilog::models(&read_results(results, "tt")?)? {
+        std::fs::write(out.join(&file), text)?;
+        println!("wrote {}", out.join(&file).display());
+    }
+    Ok(())
+}
+
 // ---- command line -------------------------------------------------------------
 
 fn options(args: &[String], allowed: &[&str]) -> Option<Vec<(String, String)>> {
@@ -163,14 +213,16 @@ fn main() -> ExitCode {
         "build" => &["--out"],
         "handcheck" => &["--values", "--out"],
         "sweep" => &["--cases", "--out"],
+        "characterize" => &["--corner", "--netlist", "--out"],
+        "liberty" | "verilog" => &["--results", "--out"],
         _ => &[],
     };
-    let (sweep_name, rest) = match (command, rest.split_first()) {
-        ("sweep", Some((name, tail))) if !name.starts_with("--") => (name.clone(), tail),
-        ("sweep", _) => (String::new(), rest),
+    let named = matches!(command, "sweep" | "characterize");
+    let (name, rest) = match rest.split_first() {
+        Some((name, tail)) if named && !name.starts_with("--") => (name.clone(), tail),
         _ => (String::new(), rest),
     };
-    let Some(pairs) = options(rest, allowed).filter(|_| !allowed.is_empty() && (command != "sweep" || !sweep_name.is_empty())) else {
+    let Some(pairs) = options(rest, allowed).filter(|_| !allowed.is_empty() && (!named || !name.is_empty())) else {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     };
@@ -180,7 +232,16 @@ fn main() -> ExitCode {
 
     let outcome = match command {
         "build" => build(&get("--out", "build")).map(|_| true),
-        "sweep" => sweep(&sweep_name, &get("--cases", "tests/cases"), &get("--out", "build/sweeps")).map(|_| true),
+        "sweep" => sweep(&name, &get("--cases", "tests/cases"), &get("--out", "build/sweeps")).map(|_| true),
+        "characterize" => match pairs.iter().find(|(k, _)| k == "--corner") {
+            Some((_, corner)) => {
+                let netlist = pairs.iter().find(|(k, _)| k == "--netlist").map(|(_, v)| PathBuf::from(v));
+                characterize_cell(&name, corner, netlist, &get("--out", "build/characterize")).map(|_| true)
+            }
+            None => Err("characterize needs --corner".into()),
+        },
+        "liberty" => write_liberty(&get("--results", "build/characterize"), &get("--out", "build/lib")).map(|_| true),
+        "verilog" => write_verilog(&get("--results", "build/characterize"), &get("--out", "build/verilog")).map(|_| true),
         _ => hand_checks(
             &get("--values", "build/signoff/escrow_latch/spec/values.csv"),
             &get("--out", "build/handcheck"),

@@ -1,0 +1,70 @@
+// -----------------------------------------------------------------------------
+// flow.rs : one cell at one corner in one ngspice session
+// -----------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use crate::constraint::Runs;
+use crate::corners::Corner;
+use crate::result::{self, CellResult};
+use crate::session::Session;
+use crate::tables::{Tables, SLEWS};
+use crate::{deck, logic, ngspice, Result};
+
+pub struct Outcome {
+    pub result: CellResult,
+    pub path: PathBuf,
+    pub seconds: f64,
+}
+
+pub fn characterize(cell: &str, corner: &Corner, netlist: &Path, out: &Path) -> Result<Outcome> {
+    let started = Instant::now();
+    logic::check_netlist(cell, netlist)?;
+    let models = ngspice::models()?;
+    let netlist_text = netlist.display().to_string();
+    let netlist = std::fs::canonicalize(netlist).map_err(|e| crate::Error(format!("{netlist_text}: {e}")))?;
+
+    let bench = match cell {
+        "INV_4" => logic::inv_4(corner.vdd),
+        "ISOLAT_2" => logic::isolat_2(corner.vdd),
+        "FOOTER_8" => logic::footer_8(corner.vdd),
+        "SCP_4" => logic::scp_4(corner.vdd),
+        _ => return Err(logic::ports(cell).err().unwrap_or_else(|| crate::Error(format!("no bench for {cell}")))),
+    };
+    let latch = (cell == "ISOLAT_2").then(|| logic::isolat_2_latch(corner.vdd));
+    let tables = Tables::new(&bench)?;
+    let runs = latch.as_ref().map(Runs::new).transpose()?;
+
+    let title = format!("escrow characterize : {cell} at {}", corner.name);
+    let mut text = deck::header(&title, corner, &models, &netlist);
+    text += &tables.lines()?;
+    text += ".end\n";
+
+    let folder = out.join(cell).join(&corner.name);
+    let mut session = Session::start(&folder, &text)?;
+    let measured = tables.measure(&mut session)?;
+    let constraints = match &runs {
+        Some(runs) => runs.search(&mut session)?,
+        None => Vec::new(),
+    };
+    session.finish()?;
+
+    let result = CellResult {
+        cell: cell.to_string(),
+        corner: corner.name.clone(),
+        process: corner.process.clone(),
+        vdd: corner.vdd,
+        temp: corner.temp,
+        netlist: netlist_text,
+        slews: SLEWS.to_vec(),
+        loads: bench.loads.clone(),
+        pins: measured.pins,
+        arcs: measured.arcs,
+        constraints,
+        leakage: measured.leakage,
+    };
+    let path = result::path(out, cell, &corner.name);
+    result.write(&path)?;
+    Ok(Outcome { result, path, seconds: started.elapsed().as_secs_f64() })
+}

@@ -1,0 +1,328 @@
+// -----------------------------------------------------------------------------
+// logic.rs : stimuli of the cells with logic
+// -----------------------------------------------------------------------------
+
+use std::path::Path;
+
+use crate::constraint::Latch;
+use crate::deck::{Ports, Supply, Waveform};
+use crate::measure::Edge;
+use crate::tables::{rail, window, ArcSpec, Bench, InputEnergySpec, LeakageSpec, SideState, Stimulus, Timeline, LOADS_X2, LOADS_X4};
+use crate::{error, Result};
+
+// ---- ports ---------------------------------------------------------------------------
+
+pub const SUPPLIES: [(&str, Supply); 5] = [
+    ("VPWR", Supply::Power),
+    ("VSSV", Supply::Ground),
+    ("VGND", Supply::Ground),
+    ("VPB", Supply::Power),
+    ("VNB", Supply::Ground),
+];
+
+pub const INV_4_PORTS: [&str; 7] = ["A", "Y", "VPWR", "VSSV", "VGND", "VPB", "VNB"];
+pub const ISOLAT_2_PORTS: [&str; 8] = ["A", "FENCE", "X", "VPWR", "VSSV", "VGND", "VPB", "VNB"];
+
+pub const FOOTER_8_PORTS: [&str; 6] = ["SLEEP_B", "VPWR", "VSSV", "VGND", "VPB", "VNB"];
+pub const SCP_4_PORTS: [&str; 6] = ["PULSE_B", "VPWR", "VSSV", "VGND", "VPB", "VNB"];
+
+pub const CELLS: [&str; 4] = ["ISOLAT_2", "INV_4", "FOOTER_8", "SCP_4"];
+
+pub fn ports(cell: &str) -> Result<&'static [&'static str]> {
+    match cell {
+        "INV_4" => Ok(&INV_4_PORTS),
+        "ISOLAT_2" => Ok(&ISOLAT_2_PORTS),
+        "FOOTER_8" => Ok(&FOOTER_8_PORTS),
+        "SCP_4" => Ok(&SCP_4_PORTS),
+        _ => error(format!("{cell} is not a cell that escrow characterises")),
+    }
+}
+
+// The netlist must define the cell with the schematic's port order.
+pub fn check_netlist(cell: &str, netlist: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| crate::Error(format!("{}: {e}", netlist.display())))?;
+    let expected = ports(cell)?;
+    let mut joined = String::new();
+    for line in text.lines() {
+        if let Some(rest) = line.strip_prefix('+') {
+            if !joined.is_empty() {
+                joined.push(' ');
+                joined.push_str(rest);
+            }
+            continue;
+        }
+        if check_subckt(&joined, cell, expected)? {
+            return Ok(());
+        }
+        joined = if line.trim_start().to_lowercase().starts_with(".subckt") { line.to_string() } else { String::new() };
+    }
+    if check_subckt(&joined, cell, expected)? {
+        return Ok(());
+    }
+    error(format!("{} defines no subcircuit {cell}", netlist.display()))
+}
+
+fn check_subckt(line: &str, cell: &str, expected: &[&str]) -> Result<bool> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    if words.len() < 2 || !words[0].eq_ignore_ascii_case(".subckt") || !words[1].eq_ignore_ascii_case(cell) {
+        return Ok(false);
+    }
+    let found: Vec<&str> = words[2..].iter().copied().filter(|w| !w.contains('=')).collect();
+    if found.len() != expected.len() || found.iter().zip(expected).any(|(a, b)| !a.eq_ignore_ascii_case(b)) {
+        return error(format!("{cell} has the ports {} where {} are expected", found.join(" "), expected.join(" ")));
+    }
+    Ok(true)
+}
+
+// ---- INV_4 ---------------------------------------------------------------------------
+
+fn inverter(time: &Timeline, slew: f64, vdd: f64) -> Result<Stimulus> {
+    let a = Waveform::constant(0.0).edge_from(time.first(), slew, vdd)?.edge_from(time.second(), slew, 0.0)?;
+    Ok(Stimulus {
+        drives: vec![("A".into(), a)],
+        windows: vec![window("A", Edge::Rise, Edge::Fall, time.first()), window("A", Edge::Fall, Edge::Rise, time.second())],
+    })
+}
+
+fn constant(pin: &str, level: f64) -> Vec<(String, Waveform)> {
+    vec![(pin.to_string(), Waveform::constant(level))]
+}
+
+pub fn inv_4(vdd: f64) -> Bench<'static> {
+    Bench {
+        cell: "INV_4",
+        ports: Ports { order: &INV_4_PORTS, supplies: &SUPPLIES },
+        vdd,
+        loads: LOADS_X4.to_vec(),
+        arcs: vec![ArcSpec {
+            from: "A".into(),
+            to: "Y".into(),
+            timing_type: "combinational".into(),
+            timing_sense: "negative_unate".into(),
+            when: String::new(),
+            states: vec![SideState { name: "alone".into(), stimulus: Box::new(inverter) }],
+        }],
+        input_energy: vec![],
+        leakage: vec![
+            LeakageSpec { when: "A".into(), output: "Y".into(), output_level: false, drives: Box::new(|vdd| Ok(constant("A", vdd))) },
+            LeakageSpec { when: "!A".into(), output: "Y".into(), output_level: true, drives: Box::new(|_| Ok(constant("A", 0.0))) },
+        ],
+        gates: vec![],
+    }
+}
+
+// ---- FOOTER_8 and SCP_4 ---------------------------------------------------------------
+
+// Only the gate capacitance, with VSSV at 0 V as in the logic cells' bias.
+fn gate_only(cell: &'static str, order: &'static [&'static str], pin: &str, vdd: f64) -> Bench<'static> {
+    Bench {
+        cell,
+        ports: Ports { order, supplies: &SUPPLIES },
+        vdd,
+        loads: LOADS_X2.to_vec(),
+        arcs: vec![],
+        input_energy: vec![],
+        leakage: vec![],
+        gates: vec![pin.to_string()],
+    }
+}
+
+pub fn footer_8(vdd: f64) -> Bench<'static> {
+    gate_only("FOOTER_8", &FOOTER_8_PORTS, "SLEEP_B", vdd)
+}
+
+pub fn scp_4(vdd: f64) -> Bench<'static> {
+    gate_only("SCP_4", &SCP_4_PORTS, "PULSE_B", vdd)
+}
+
+// ---- ISOLAT_2 ------------------------------------------------------------------------
+
+// The latch opens while FENCE is low. Data edges of the table runs are sharp,
+// because only the FENCE or A edge at a window's start is measured.
+const SHARP: f64 = 10e-12;
+const SET_UP: f64 = 0.5e-9;
+
+fn transparent(time: &Timeline, slew: f64, vdd: f64) -> Result<Stimulus> {
+    let a = Waveform::constant(0.0).edge_from(time.first(), slew, vdd)?.edge_from(time.second(), slew, 0.0)?;
+    Ok(Stimulus {
+        drives: vec![("A".into(), a), ("FENCE".into(), Waveform::constant(0.0))],
+        windows: vec![window("A", Edge::Rise, Edge::Rise, time.first()), window("A", Edge::Fall, Edge::Fall, time.second())],
+    })
+}
+
+// FENCE closes, A moves, and FENCE opens at each window's start, so X
+// follows A on the opening edge.
+fn opening(time: &Timeline, slew: f64, vdd: f64) -> Result<Stimulus> {
+    let ramp = crate::measure::full_ramp(slew);
+    let second_close = time.first() + time.window + 0.3e-9;
+    let fence = Waveform::constant(0.0)
+        .edge_from(SET_UP, slew, vdd)?
+        .edge_from(time.first(), slew, 0.0)?
+        .edge_from(second_close, slew, vdd)?
+        .edge_from(time.second(), slew, 0.0)?;
+    let a = Waveform::constant(0.0)
+        .edge_from(SET_UP + ramp + 0.2e-9, SHARP, vdd)?
+        .edge_from(second_close + ramp + 0.2e-9, SHARP, 0.0)?;
+    Ok(Stimulus {
+        drives: vec![("A".into(), a), ("FENCE".into(), fence)],
+        windows: vec![
+            window("FENCE", Edge::Fall, Edge::Rise, time.first()),
+            window("FENCE", Edge::Fall, Edge::Fall, time.second()),
+        ],
+    })
+}
+
+// FENCE closes and opens again with A low, so X stays low.
+fn fence_alone(time: &Timeline, slew: f64, vdd: f64) -> Result<Stimulus> {
+    let fence = Waveform::constant(0.0).edge_from(time.first(), slew, vdd)?.edge_from(time.second(), slew, 0.0)?;
+    Ok(Stimulus {
+        drives: vec![("A".into(), Waveform::constant(0.0)), ("FENCE".into(), fence)],
+        windows: vec![window("FENCE", Edge::Rise, Edge::Fall, time.first()), window("FENCE", Edge::Fall, Edge::Fall, time.second())],
+    })
+}
+
+// A moves while the latch holds a low X.
+fn data_alone(time: &Timeline, slew: f64, vdd: f64) -> Result<Stimulus> {
+    let fence = Waveform::constant(0.0).edge_from(SET_UP, SHARP, vdd)?;
+    let a = Waveform::constant(0.0).edge_from(time.first(), slew, vdd)?.edge_from(time.second(), slew, 0.0)?;
+    Ok(Stimulus {
+        drives: vec![("A".into(), a), ("FENCE".into(), fence)],
+        windows: vec![window("A", Edge::Rise, Edge::Fall, time.first()), window("A", Edge::Fall, Edge::Fall, time.second())],
+    })
+}
+
+// A static state: FENCE closes on the stored value, then A takes its own.
+fn held(a: bool, fence: bool, stored: bool, vdd: f64) -> Result<Vec<(String, Waveform)>> {
+    if !fence {
+        return Ok(vec![("A".into(), Waveform::constant(rail(a, vdd))), ("FENCE".into(), Waveform::constant(0.0))]);
+    }
+    let mut data = Waveform::constant(rail(stored, vdd));
+    if a != stored {
+        data = data.edge_from(2.0 * SET_UP, SHARP, rail(a, vdd))?;
+    }
+    Ok(vec![("A".into(), data), ("FENCE".into(), Waveform::constant(0.0).edge_from(SET_UP, SHARP, vdd)?)])
+}
+
+fn state_name(a: bool, fence: bool, stored: bool) -> String {
+    let word = |on: bool, name: &str| if on { name.to_string() } else { format!("!{name}") };
+    format!("{}&{}&{}", word(a, "A"), word(fence, "FENCE"), word(stored, "X"))
+}
+
+pub fn isolat_2(vdd: f64) -> Bench<'static> {
+    let mut leakage = Vec::new();
+    for (a, fence, stored) in [
+        (false, false, false),
+        (true, false, true),
+        (false, true, false),
+        (true, true, false),
+        (false, true, true),
+        (true, true, true),
+    ] {
+        leakage.push(LeakageSpec {
+            when: state_name(a, fence, stored),
+            output: "X".into(),
+            output_level: stored,
+            drives: Box::new(move |vdd| held(a, fence, stored, vdd)),
+        });
+    }
+    Bench {
+        cell: "ISOLAT_2",
+        ports: Ports { order: &ISOLAT_2_PORTS, supplies: &SUPPLIES },
+        vdd,
+        loads: LOADS_X2.to_vec(),
+        arcs: vec![
+            ArcSpec {
+                from: "A".into(),
+                to: "X".into(),
+                timing_type: "combinational".into(),
+                timing_sense: "positive_unate".into(),
+                when: "!FENCE".into(),
+                states: vec![SideState { name: "transparent".into(), stimulus: Box::new(transparent) }],
+            },
+            ArcSpec {
+                from: "FENCE".into(),
+                to: "X".into(),
+                timing_type: "falling_edge".into(),
+                timing_sense: "non_unate".into(),
+                when: String::new(),
+                states: vec![SideState { name: "opening".into(), stimulus: Box::new(opening) }],
+            },
+        ],
+        input_energy: vec![
+            InputEnergySpec { pin: "FENCE".into(), output: "X".into(), output_level: false, stimulus: Box::new(fence_alone) },
+            InputEnergySpec { pin: "A".into(), output: "X".into(), output_level: false, stimulus: Box::new(data_alone) },
+        ],
+        leakage,
+        gates: vec![],
+    }
+}
+
+pub fn isolat_2_latch(vdd: f64) -> Latch<'static> {
+    Latch {
+        cell: "ISOLAT_2",
+        ports: Ports { order: &ISOLAT_2_PORTS, supplies: &SUPPLIES },
+        data: "A",
+        enable: "FENCE",
+        closing: Edge::Rise,
+        output: "X",
+        load: LOADS_X2[2],
+        vdd,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn netlist(text: &str) -> std::path::PathBuf {
+        let folder = std::env::temp_dir().join(format!("escrow_logic_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(format!("n{}.spice", text.len()));
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn the_schematics_have_the_expected_ports() {
+        check_netlist("INV_4", Path::new("../../spice/INV_4.spice")).unwrap();
+        check_netlist("ISOLAT_2", Path::new("../../spice/ISOLAT_2.spice")).unwrap();
+    }
+
+    #[test]
+    fn continued_port_lines_are_read() {
+        let path = netlist(".subckt INV_4 A Y VPWR\n+ VSSV VGND VPB VNB\nX0 Y A VSSV VNB n w=1\n.ends\n");
+        check_netlist("INV_4", &path).unwrap();
+    }
+
+    #[test]
+    fn a_wrong_or_missing_netlist_fails() {
+        assert!(check_netlist("INV_4", Path::new("../../spice/no_such.spice")).is_err());
+        assert!(check_netlist("INV_4", Path::new("../../spice/ISOLAT_2.spice")).is_err());
+        let swapped = netlist(".subckt INV_4 Y A VPWR VSSV VGND VPB VNB\n.ends\n");
+        assert!(check_netlist("INV_4", &swapped).is_err());
+        let short = netlist(".subckt INV_4 A Y VPWR VSSV VGND VPB\n.ends\n");
+        assert!(check_netlist("INV_4", &short).is_err());
+        assert!(check_netlist("NAND_9", Path::new("../../spice/INV_4.spice")).is_err());
+    }
+
+    #[test]
+    fn leakage_states_cover_every_input_and_stored_value() {
+        let bench = isolat_2(1.8);
+        let names: Vec<&str> = bench.leakage.iter().map(|l| l.when.as_str()).collect();
+        assert_eq!(names.len(), 6);
+        assert!(names.contains(&"!A&FENCE&X") && names.contains(&"A&FENCE&!X"));
+        assert_eq!(inv_4(1.8).leakage.len(), 2);
+    }
+
+    #[test]
+    fn stimuli_build_at_every_slew() {
+        for slew in crate::tables::SLEWS {
+            for load in [LOADS_X2[0], LOADS_X4[6]] {
+                let time = Timeline::new(slew * 1e-9, load * 1e-12);
+                for stimulus in [inverter, transparent, opening, fence_alone, data_alone] {
+                    stimulus(&time, slew * 1e-9, 1.6).unwrap();
+                }
+            }
+        }
+    }
+}
