@@ -10,7 +10,13 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SWEEPS  := mos_sweep tap_guard_ring_sweep via_stack_sweep
 
-.PHONY: all escrow cells views sweeps xor test signoff handcheck pending check clean
+# Characterised cells, central cell first, and the corners with a Liberty
+CHARACTERIZED := ISOLAT_2 INV_4 FOOTER_8 SCP_4
+LIB_CORNERS   := tt ss
+NETLISTS      ?= build/extracted
+
+.PHONY: all escrow cells views sweeps xor test signoff handcheck pending check clean \
+        extract characterize liberty model-views
 
 all: cells
 
@@ -26,6 +32,34 @@ cells: escrow
 # compares them with a fresh build in CI.
 views: cells
 	cp build/lef/*.lef lef/
+
+# ---- characterisation ---------------------------------------------------------
+
+extract: cells
+	$(SIGNOFF) extract $(CONFIG) $(CHARACTERIZED)
+
+# One process per corner, each running the cells in order, so two cores are
+# busy and every ngspice process still has a single thread.
+characterize: escrow
+	@pids=""; \
+	for corner in $(LIB_CORNERS); do \
+	    ( for cell in $(CHARACTERIZED); do \
+	          $(ESCROW) characterize $$cell --corner $$corner \
+	              --netlist $(NETLISTS)/$$cell.spice || exit 1; \
+	      done ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+liberty: extract
+	$(MAKE) --no-print-directory characterize
+	$(ESCROW) liberty --out build/lib
+	$(ESCROW) verilog --out build/verilog
+
+# Committed Liberty and Verilog are refreshed only here, as the LEF is by views.
+model-views: liberty
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ---- GDS against .mag ---------------------------------------------------------
 
