@@ -7,7 +7,7 @@ use crate::figures::figure;
 use crate::measure::{settled, Edge, DELAY_SHARE};
 use crate::result::Constraint;
 use crate::session::Session;
-use crate::tables::{apply, transient, DUT};
+use crate::tables::{apply, transient, DUT, MAX_STEP};
 use crate::{error, Result};
 
 // ---- bisection ---------------------------------------------------------------------
@@ -187,7 +187,7 @@ impl<'a> Runs<'a> {
         }
         let data = copy.node(self.latch.data);
         let output = copy.node(self.latch.output);
-        let mut commands = apply(&copy) + &transient(STOP);
+        let mut commands = apply(&copy) + &transient(STOP, MAX_STEP);
         commands += &format!("meas tran d50 when v({data})={:.6e} cross=1\n", DELAY_SHARE * vdd);
         commands += &format!("meas tran x50 when v({output})={:.6e} cross=LAST\n", DELAY_SHARE * vdd);
         commands += &format!("meas tran end find v({output}) at={SETTLE:.6e}\n");

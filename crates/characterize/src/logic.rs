@@ -100,7 +100,7 @@ pub fn inv_4(vdd: f64) -> Bench<'static> {
             timing_type: "combinational".into(),
             timing_sense: "negative_unate".into(),
             when: String::new(),
-            states: vec![SideState { name: "alone".into(), stimulus: Box::new(inverter) }],
+            states: vec![SideState { stimulus: Box::new(inverter) }],
         }],
         input_energy: vec![],
         leakage: vec![
@@ -237,7 +237,7 @@ pub fn isolat_2(vdd: f64) -> Bench<'static> {
                 timing_type: "combinational".into(),
                 timing_sense: "positive_unate".into(),
                 when: "!FENCE".into(),
-                states: vec![SideState { name: "transparent".into(), stimulus: Box::new(transparent) }],
+                states: vec![SideState { stimulus: Box::new(transparent) }],
             },
             ArcSpec {
                 from: "FENCE".into(),
@@ -245,7 +245,7 @@ pub fn isolat_2(vdd: f64) -> Bench<'static> {
                 timing_type: "falling_edge".into(),
                 timing_sense: "non_unate".into(),
                 when: String::new(),
-                states: vec![SideState { name: "opening".into(), stimulus: Box::new(opening) }],
+                states: vec![SideState { stimulus: Box::new(opening) }],
             },
         ],
         input_energy: vec![

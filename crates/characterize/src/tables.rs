@@ -46,7 +46,10 @@ impl Timeline {
 }
 
 pub const TAIL: f64 = 1e-9;
-pub const LEAKAGE_STOP: f64 = 10e-9;
+
+// Stacked off devices leave inner nodes that settle over microseconds, so
+// leakage is read at the end of a run this long.
+pub const LEAKAGE_STOP: f64 = 100e-6;
 pub const STEP: f64 = 10e-12;
 pub const MAX_STEP: f64 = 50e-12;
 
@@ -80,7 +83,6 @@ pub struct Stimulus {
 // A side state of an arc builds the stimulus for a timeline, one slew (s)
 // and vdd.
 pub struct SideState {
-    pub name: String,
     pub stimulus: Box<dyn Fn(&Timeline, f64, f64) -> Result<Stimulus>>,
 }
 
@@ -261,8 +263,8 @@ pub fn apply(copy: &Copy) -> String {
     text
 }
 
-pub fn transient(stop: f64) -> String {
-    format!("tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}\n")
+pub fn transient(stop: f64, max_step: f64) -> String {
+    format!("tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}\n")
 }
 
 pub struct Tables<'a> {
@@ -298,7 +300,8 @@ impl<'a> Tables<'a> {
     }
 
     fn run(&self, session: &mut Session, copy: &Copy, stop: f64, measures: &str) -> Result<String> {
-        session.run(&format!("{}{}{measures}", apply(copy), transient(stop)))
+        let max_step = if stop >= LEAKAGE_STOP { stop / 100.0 } else { MAX_STEP };
+        session.run(&format!("{}{}{measures}", apply(copy), transient(stop, max_step)))
     }
 
     fn run_windows(&self, session: &mut Session, grid_copy: &GridCopy) -> Result<String> {
@@ -316,9 +319,10 @@ impl<'a> Tables<'a> {
         // leakage
         let mut leakage = Vec::new();
         for (copy, spec) in self.plan.leakage.iter().zip(&bench.leakage) {
-            let mut measures = average_command("leak", &copy.supply_source(), LEAKAGE_STOP - TAIL, LEAKAGE_STOP);
+            let tail = LEAKAGE_STOP / 10.0;
+            let mut measures = average_command("leak", &copy.supply_source(), LEAKAGE_STOP - tail, LEAKAGE_STOP);
             let output = copy.node(copy.output.as_deref().unwrap_or(""));
-            measures += &format!("meas tran still find v({output}) at={:.6e}\n", LEAKAGE_STOP - TAIL / 2.0);
+            measures += &format!("meas tran still find v({output}) at={:.6e}\n", LEAKAGE_STOP - tail / 2.0);
             let printed = self.run(session, copy, LEAKAGE_STOP, &measures)?;
             let end = crate::figures::figure(&printed, "still")?;
             let rail = if spec.output_level { vdd } else { 0.0 };
