@@ -253,6 +253,14 @@ step                                            two cores (s)
 ``escrow handcheck``                            7
 ==============================================  =============
 
+Characterisation is not yet part of ``make check``, because it reads the
+netlists that ``signoff extract`` writes from the layouts of ISOLAT_2 and
+INV_4. Run on the schematics instead (``make characterize NETLISTS=spice``),
+ISOLAT_2, INV_4, FOOTER_8 and SCP_4 at tt and ss took 153 s on two cores, with
+one ngspice process for each corner running side by side. ISOLAT_2 took 126 s
+to 131 s at each corner, most of it in the setup and hold bisections, and each
+of the other cells took at most 11 s.
+
 7. Open items
 =============
 

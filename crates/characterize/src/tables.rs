@@ -588,6 +588,19 @@ mod tests {
     }
 
     #[test]
+    fn windows_grow_with_ramp_and_load_up_to_the_longest() {
+        let short = Timeline::new(0.01e-9, 0.5e-15);
+        assert!(short.window < 3.1e-9 && short.stop() < 12e-9);
+        let long = Timeline::new(1.5e-9, 0.563e-12);
+        assert_eq!(long.window, LONGEST_WINDOW);
+        let just_under = Timeline::new(0.0, (LONGEST_WINDOW - 3e-9) / SETTLE_PER_FARAD - 1e-15);
+        assert!(just_under.window < LONGEST_WINDOW);
+        let just_over = Timeline::new(0.0, (LONGEST_WINDOW - 3e-9) / SETTLE_PER_FARAD + 1e-15);
+        assert_eq!(just_over.window, LONGEST_WINDOW);
+        assert!(long.second() - long.first() > long.window + 2.5e-9);
+    }
+
+    #[test]
     fn indexes_rise_geometrically() {
         for index in [&SLEWS[..], &LOADS_X2[..], &LOADS_X4[..]] {
             let ratios: Vec<f64> = index.windows(2).map(|w| w[1] / w[0]).collect();

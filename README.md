@@ -20,7 +20,10 @@ The datasheet is in `doc/datasheet.rst` and the design review table in
     make          # builds the workspace and generates every cell into build/
     make check    # unit tests, cells, sign-off, the open list and the hand checks
 
-`make views` refreshes the committed LEF in `lef/` from `build/`. `make` and
+`make liberty` extracts the characterised cells, runs `escrow characterize` for
+each of them at tt and ss, and writes the Liberty and Verilog views into
+`build/lib/` and `build/verilog/`. `make model-views` copies them to `lib/` and
+`verilog/`, and `make views` refreshes the committed LEF in `lef/` from `build/`. `make` and
 `make check` leave the committed views alone, so that sign-off compares them
 with what was just rebuilt.
 
