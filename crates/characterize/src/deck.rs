@@ -117,7 +117,9 @@ pub fn copy_lines(cell: &str, ports: &Ports, copy: &Copy) -> Result<String> {
     Ok(text)
 }
 
-// Title, kit models of the corner, the netlist and the supply level.
+// Title, kit models of the corner, the netlist and the supply level. The
+// tolerances are tighter than ngspice's defaults, because with those a 10 ps
+// edge into 0.5 fF is sampled too coarsely to read its slew within 2 ps.
 pub fn header(title: &str, corner: &Corner, models: &Path, netlist: &Path) -> String {
     format!(
         "* {title}\n\

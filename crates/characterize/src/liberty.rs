@@ -85,7 +85,12 @@ struct Out {
 
 impl Out {
     fn line(&mut self, line: impl AsRef<str>) {
-        writeln!(self.text, "{}{}", "    ".repeat(self.depth), line.as_ref()).ok();
+        match line.as_ref() {
+            "" => self.text.push('\n'),
+            text => {
+                writeln!(self.text, "{}{text}", "    ".repeat(self.depth)).ok();
+            }
+        }
     }
 
     fn attribute(&mut self, name: &str, value: impl AsRef<str>) {
@@ -207,10 +212,11 @@ fn pg_pins(out: &mut Out, facts: &CellFacts) {
                     out.quoted("related_bias_pin", "VPB");
                 }
             }
+            // the switch function is the condition that cuts VSSV off
             "VSSV" if facts.role == Role::Footer => {
                 out.quoted("pg_type", "internal_ground");
                 out.quoted("direction", "output");
-                out.quoted("switch_function", "SLEEP_B");
+                out.quoted("switch_function", "!SLEEP_B");
                 out.quoted("pg_function", "VGND");
             }
             "VSSV" => {
@@ -498,6 +504,7 @@ pub mod tests {
             assert!(text.contains(needed), "{needed}");
         }
         assert_eq!(text.matches('{').count(), text.matches('}').count());
+        assert!(!text.lines().any(|line| line.ends_with(' ')));
     }
 
     #[test]
