@@ -30,7 +30,7 @@ pub fn characterize(cell: &str, corner: &Corner, netlist: &Path, out: &Path) -> 
         "ISOLAT_2" => logic::isolat_2(corner.vdd),
         "FOOTER_8" => logic::footer_8(corner.vdd),
         "SCP_4" => logic::scp_4(corner.vdd),
-        _ => return Err(logic::ports(cell).err().unwrap_or_else(|| crate::Error(format!("no bench for {cell}")))),
+        _ => return crate::error(format!("{cell} is not a cell that escrow characterises")),
     };
     let latch = (cell == "ISOLAT_2").then(|| logic::isolat_2_latch(corner.vdd));
     let tables = Tables::new(&bench)?;
