@@ -98,7 +98,7 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # Sign-off decides. The pending list and the hand checks are printed either way.
-check: test xor
+check: test xor liberty
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -81,6 +81,17 @@ pub fn verdict(end: f64, rail: f64, vdd: f64, delay: Option<f64>, reference: f64
     }
 }
 
+// In a hold run the stored value must stand: the output may move away from
+// its rail by at most a quarter of the supply between the close and the end.
+pub const HOLD_DEVIATION: f64 = 0.25;
+
+pub fn held(worst: f64, rail: f64, vdd: f64) -> Result<bool> {
+    if !worst.is_finite() || vdd <= 0.0 {
+        return error(format!("cannot judge a held output at {worst} V with a {vdd} V supply"));
+    }
+    Ok((worst - rail).abs() <= HOLD_DEVIATION * vdd)
+}
+
 // ---- latch runs ----------------------------------------------------------------------
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -176,7 +187,7 @@ impl<'a> Runs<'a> {
 
     // One case at its value: the output's end level and, where it settled,
     // its delay from the data edge that sets the stored value.
-    fn run_case(&self, session: &mut Session, case: &Case, value: f64) -> Result<(f64, Option<f64>)> {
+    fn run_case(&self, session: &mut Session, case: &Case, value: f64) -> Result<(f64, Option<f64>, f64)> {
         let vdd = self.latch.vdd;
         let mut copy = Copy { tag: case.copy.tag.clone(), drives: case.copy.drives.clone(), output: case.copy.output.clone(), load: case.copy.load };
         let slew = SLEWS[case.constrained] * 1e-9;
@@ -191,16 +202,19 @@ impl<'a> Runs<'a> {
         commands += &format!("meas tran d50 when v({data})={:.6e} cross=1\n", DELAY_SHARE * vdd);
         commands += &format!("meas tran x50 when v({output})={:.6e} cross=LAST\n", DELAY_SHARE * vdd);
         commands += &format!("meas tran end find v({output}) at={SETTLE:.6e}\n");
+        let extreme = if case.rail(vdd) > vdd / 2.0 { "min" } else { "max" };
+        commands += &format!("meas tran worst {extreme} v({output}) from={CLOSE:.6e} to={SETTLE:.6e}\n");
         let printed = session.run(&commands)?;
 
         let end = figure(&printed, "end")?;
+        let worst = figure(&printed, "worst")?;
         if !settled(end, case.rail(vdd), vdd) {
-            return Ok((end, None));
+            return Ok((end, None, worst));
         }
-        Ok((end, Some(figure(&printed, "x50")? - figure(&printed, "d50")?)))
+        Ok((end, Some(figure(&printed, "x50")? - figure(&printed, "d50")?), worst))
     }
 
-    fn run(&self, session: &mut Session, values: &[f64]) -> Result<Vec<(f64, Option<f64>)>> {
+    fn run(&self, session: &mut Session, values: &[f64]) -> Result<Vec<(f64, Option<f64>, f64)>> {
         self.cases.iter().zip(values).map(|(case, value)| self.run_case(session, case, *value)).collect()
     }
 
@@ -208,7 +222,7 @@ impl<'a> Runs<'a> {
         let vdd = self.latch.vdd;
         let early = vec![BRACKET.1; self.cases.len()];
         let mut references = Vec::new();
-        for (case, (end, delay)) in self.cases.iter().zip(self.run(session, &early)?) {
+        for (case, (end, delay, _)) in self.cases.iter().zip(self.run(session, &early)?) {
             match delay {
                 Some(delay) if delay > 0.0 => references.push(delay),
                 _ => {
@@ -229,8 +243,9 @@ impl<'a> Runs<'a> {
         let values = bisect(&brackets, RESOLUTION, |values| {
             let runs = self.run(session, values)?;
             let mut outcome = Vec::new();
-            for ((case, (end, delay)), reference) in self.cases.iter().zip(runs).zip(&references) {
-                outcome.push(verdict(end, case.rail(vdd), vdd, delay, *reference)?);
+            for ((case, (end, delay, worst)), reference) in self.cases.iter().zip(runs).zip(&references) {
+                let stood = case.kind == Kind::Setup || held(worst, case.rail(vdd), vdd)?;
+                outcome.push(verdict(end, case.rail(vdd), vdd, delay, *reference)? && stood);
             }
             Ok(outcome)
         })?;
@@ -266,6 +281,15 @@ impl<'a> Runs<'a> {
 
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn held_output_limit_in_both_directions() {
+        assert!(held(0.0 + 0.449, 0.0, 1.8).unwrap());
+        assert!(!held(0.0 + 0.451, 0.0, 1.8).unwrap());
+        assert!(held(1.8 - 0.449, 1.8, 1.8).unwrap());
+        assert!(!held(1.8 - 0.451, 1.8, 1.8).unwrap());
+        assert!(held(f64::NAN, 0.0, 1.8).is_err());
+    }
     use super::*;
 
     // A latch in Rust whose data must arrive 0.37 ps before the close.
