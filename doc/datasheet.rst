@@ -200,9 +200,9 @@ VNB      inout      pwell        substrate body
 4. Results
 ==========
 
-All figures in this section come from the sign-off run of the spine,
-``signoff run signoff/escrow_latch.toml``, tt to fs, on the extracted layout
-netlists. FOOTER_8 and SCP_4 are extracted with resistance and capacitance. The
+All figures in this section come from the sign-off run
+``signoff run signoff/escrow_latch.toml`` with ISOLAT_2 and INV_4 in the
+library, tt to fs, on the extracted layout netlists. FOOTER_8 and SCP_4 are extracted with resistance and capacitance. The
 corners of that run are listed in the following table.
 
 ======  =======  =======  ================
@@ -215,20 +215,30 @@ sf      sf       1.80     25
 fs      fs       1.80     25
 ======  =======  =======  ================
 
-The specification rows of the four cells gave the following values. Limits
+The specification rows of the drawn cells gave the following values. Limits
 are the specification's, and the worst value is given with its corner.
 
-=====================  ============  =====  =====  ======  ======================================================
-row                    limit         tt     worst  corner  condition
-=====================  ============  =====  =====  ======  ======================================================
-footer_ron             max 150 ohm   92.2   134.6  ss      1 mA from VSSV into VGND, SLEEP_B at VDD
-footer_off_leakage     max 50 nA     0.019  1.25   ff      SLEEP_B low, VSSV at VDD
-footer_wake            max 2.0 ns    0.88   1.25   ss      SLEEP_B rising until VSSV is below 5% of VDD, 2 pF on VSSV precharged to VDD
-scp_on_current         min 0.6 mA    1.149  0.808  ss      PULSE_B low, VSSV held at 0 V
-scp_charge             min 97 %      100.2  99.8   ss      VSSV in % of VDD after a 5 ns PULSE_B low pulse into 1 pF, footer off
-tap_supply_isolation   max 1 nA      0      0      all     largest supply current of TAP, VSSV at half VDD
-fill_supply_isolation  max 1 nA      0      0      all     largest supply or body current of FILL_1, VSSV at half VDD
-=====================  ============  =====  =====  ======  ======================================================
+======================  ============  =====  =====  ======  ======================================================
+row                     limit         tt     worst  corner  condition
+======================  ============  =====  =====  ======  ======================================================
+footer_ron              max 150 ohm   92.2   134.6  ss      1 mA from VSSV into VGND, SLEEP_B at VDD
+footer_off_leakage      max 50 nA     0.019  1.25   ff      SLEEP_B low, VSSV at VDD
+footer_wake             max 2.0 ns    0.88   1.25   ss      SLEEP_B rising until VSSV is below 5% of VDD, 2 pF on VSSV precharged to VDD
+scp_on_current          min 0.6 mA    1.149  0.808  ss      PULSE_B low, VSSV held at 0 V
+scp_charge              min 97 %      100.2  99.8   ss      VSSV in % of VDD after a 5 ns PULSE_B low pulse into 1 pF, footer off
+tap_supply_isolation    max 1 nA      0      0      all     largest supply current of TAP, VSSV at half VDD
+fill_supply_isolation   max 1 nA      0      0      all     largest supply or body current of FILL_1, VSSV at half VDD
+isolat_retained         min 1         1      1      all     X kept for both values through the power-down and power-up order
+isolat_vssv_standby     min 90 %      101.4  100.1  ff      VSSV at the end of a 5 us standby after one 5 ns PULSE_B pulse
+isolat_standby_current  max 1 uA      2e-05  0.002  ff      current into VGND late in standby, larger of the two stored values
+======================  ============  =====  =====  ======  ======================================================
+
+The power-cycle bench ``retention_isolat`` drives A from an INV_4 on VSSV, as
+in the block, and gives each stored value its own VSSV net of 1 pF with a
+FOOTER_8 and an SCP_4. Standby lasts 5 us, and the VSSV-domain data turns over
+halfway through it. Its VSSV row reads the level that the pump left, because
+leakage moves VSSV by about 1 mV a microsecond. The level at which VSSV
+settles is the subject of the standby_settled_vssv row below.
 
 The footer off current stays below 1.3 nA at every corner, the largest at ff.
 
@@ -245,6 +255,41 @@ footer_ron          92.2 ohm   86.0 ohm (device 64.2, contacts 21.9)      7.2 %
 scp_on_current      1.149 mA   1.174 mA (behind 99.2 ohm of contacts)     2.1 %
 footer_off_leakage  0.019 nA   0.019 nA (device alone)                    0.4 %
 ==================  =========  =========================================  ==========
+
+4.1 Timing and power
+--------------------
+
+ISOLAT_2 and INV_4 are characterised by ``escrow characterize`` on the
+netlists that ``signoff extract`` writes, at tt and ss, with the kit's
+combined models and one ngspice process for each cell and corner. Delay and
+transition tables are 7 by 7 over input slew and load, delay at 50% of VDD
+and transition from 20% to 80%, with a straight input ramp. Setup and hold of
+A against FENCE rising are found by bisection to 0.1 ps. A setup run passes
+when X settles within 10% of the correct rail and its delay from the A edge
+is at most 5% longer than with early data. A hold run passes when X also
+stays within a quarter of the supply of its stored value from the close to
+the end. Leakage is given for every input state, and for ISOLAT_2 for each
+stored value. The characterisation of the tt and ss corners of the merged
+characteriser gave the following figures at an input slew of 0.122 ns and a
+load of 5.2 fF (INV_4) or 4.4 fF (ISOLAT_2). Constraints are at slews of
+0.01 ns on both pins.
+
+================================  ===========  ===========  ====
+figure                            tt           ss           unit
+================================  ===========  ===========  ====
+INV_4 A to Y, rise / fall         73.9 / 32.2  90.1 / 51.4  ps
+INV_4 A capacitance               8.8          8.6          fF
+ISOLAT_2 A to X, rise / fall      167 / 286    255 / 415    ps
+ISOLAT_2 FENCE to X, rise / fall  235 / 253    342 / 368    ps
+ISOLAT_2 setup, rise / fall       96 / 233     163 / 348    ps
+ISOLAT_2 hold, rise / fall        -70 / -202   -119 / -309  ps
+ISOLAT_2 A / FENCE capacitance    2.4 / 5.2    2.3 / 5.1    fF
+ISOLAT_2 largest leakage          0.036        0.047        nW
+================================  ===========  ===========  ====
+
+Sign-off's models checks (logic, liberty, arcs) re-simulate these tables and
+pass in the sign-off run of section 4. X falls slowly because G1 pulls N1 up
+through two stacked pfet_01v8_hvt devices of W 1.00 um.
 
 5. PCells and views
 ===================
@@ -319,9 +364,9 @@ of the other cells took at most 11 s.
 
 ``signoff/pending`` lists every check, specification row, cell, study and
 release item that is not yet met, each with its reason, and ``make check``
-prints it. In the sign-off run of section 4 the routed, logic, liberty and arcs
-checks stay open because no cell with logic and no routed block exist yet, so
-the verdict of that run is SIGNOFF OPEN.
+prints it. In the sign-off run of section 4 the routed check stays open
+because no routed block exists yet, and the specification rows of the cells
+that are not drawn yet stay open, so the verdict of that run is SIGNOFF OPEN.
 
 The same run prints two rows that gate nothing yet (see the design review
 table, section 2). VSSV settles at 86% of VDD at tt and 51% at sf when one

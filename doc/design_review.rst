@@ -124,7 +124,11 @@ today. Items that are not built yet are on the pending list,
        tables hold setup and hold values near 1 ps.
      - medium
      - Constraint bisections run to 0.1 ps.
-     - Not built yet. The characterisation work, with bisection to 0.1 ps.
+     - ``escrow characterize`` bisects to 0.1 ps. The test
+       ``finds_a_sub_picosecond_setup_to_a_tenth`` (characterize crate) finds
+       a 0.37 ps setup of a synthetic latch to 0.1 ps, and sign-off's arcs
+       check finds ISOLAT_2 working at each listed setup and hold and disturbed
+       30% short of it, at tt and ss.
 
 2. Cases from the second review
 ===============================
@@ -149,12 +153,16 @@ are not drawn yet.
        converges on the edge of metastability. Clock-to-output there is about
        100 ps above the Liberty delay, so timing with zero slack can fail.
      - high
-     - A constraint run passes only when the output settles correctly and its
-       delay stays within 5% of the early-data delay. Sign-off's 30% check
-       stays. Not built yet, because there is no characteriser and no cell
-       with logic.
-     - Open in ``signoff/pending`` under ``escrow_latch:liberty``. The
-       characterisation issue adds the push-out bound and its test.
+     - The case holds for any latch or flip-flop. A setup run now passes
+       only when the output settles correctly and its delay stays within 5%
+       of the early-data delay, and a hold run only when the stored value
+       never moves by more than a quarter of the supply. Sign-off's 30% check
+       stays, and passes for ISOLAT_2 at tt and ss. RDFF_1 and RLAT4 will use
+       the same search.
+     - ``verdict`` and ``held`` in the characteriser, with the tests
+       ``a_late_or_wrong_output_fails_the_run`` and
+       ``held_output_limit_in_both_directions``, and sign-off's arcs check on
+       ISOLAT_2.
    * - 2
      - After the PULSE_B pulse only leakage holds VSSV. A 1 ms standby run
        does not show the level at which it settles, and that level can lie
