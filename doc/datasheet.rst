@@ -335,11 +335,10 @@ implants come from the hints alone.
 6. Budgets
 ==========
 
-CI must end within 60 minutes on a two-core machine. Each step of ``make
-check`` was timed once on two cores (``taskset -c 0,1``) from an empty
-``build/`` and ``target/release/``, with the results in the following table.
-The whole of ``.ci/run`` on a fresh clone, with the crates fetched and the
-packages installed, took 178 s on two cores.
+CI must end within 60 minutes on a two-core machine. The whole of ``.ci/run``
+on a fresh clone, with the crates fetched and the packages installed, took
+359 s on two cores (``taskset -c 0,1``). Each step of ``make check`` was timed
+once on two cores, with the results in the following table.
 
 ==============================================  =============
 step                                            two cores (s)
@@ -347,17 +346,16 @@ step                                            two cores (s)
 ``cargo build --release`` (crates cached)       103
 ``cargo test --release`` and the XOR tests      9
 ``make xor`` (cells and three sweeps)           5
-``signoff run signoff/escrow_latch.toml``       32
+``make liberty`` (extract and characterise)     187
+``signoff run signoff/escrow_latch.toml``       45
 ``escrow handcheck``                            7
 ==============================================  =============
 
-Characterisation is not yet part of ``make check``, because it reads the
-netlists that ``signoff extract`` writes from the layouts of ISOLAT_2 and
-INV_4. Run on the schematics instead (``make characterize NETLISTS=spice``),
-ISOLAT_2, INV_4, FOOTER_8 and SCP_4 at tt and ss took 153 s on two cores, with
-one ngspice process for each corner running side by side. ISOLAT_2 took 126 s
-to 131 s at each corner, most of it in the setup and hold bisections, and each
-of the other cells took at most 11 s.
+``make liberty`` runs one ngspice process for each corner side by side, each
+taking ISOLAT_2, INV_4, FOOTER_8 and SCP_4 in turn. In a run on the schematics
+(``make characterize NETLISTS=spice``) ISOLAT_2 took 126 s to 131 s at each
+corner on two cores, most of it in the setup and hold bisections, and each of
+the other cells at most 11 s.
 
 7. Open items
 =============
