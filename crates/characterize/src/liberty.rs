@@ -177,27 +177,22 @@ fn header(out: &mut Out, corner: &Corner, file: &str) {
     out.line("");
 
     // templates
-    out.open("lu_table_template (\"delay_7x7\")");
-    out.quoted("variable_1", "input_net_transition");
-    out.quoted("variable_2", "total_output_net_capacitance");
-    out.line("index_1 (\"1, 2, 3, 4, 5, 6, 7\");");
-    out.line("index_2 (\"1, 2, 3, 4, 5, 6, 7\");");
-    out.close();
-    out.open("power_lut_template (\"energy_7x7\")");
-    out.quoted("variable_1", "input_transition_time");
-    out.quoted("variable_2", "total_output_net_capacitance");
-    out.line("index_1 (\"1, 2, 3, 4, 5, 6, 7\");");
-    out.line("index_2 (\"1, 2, 3, 4, 5, 6, 7\");");
-    out.close();
-    out.open("power_lut_template (\"energy_7\")");
-    out.quoted("variable_1", "input_transition_time");
-    out.line("index_1 (\"1, 2, 3, 4, 5, 6, 7\");");
-    out.close();
-    out.open("lu_table_template (\"constraint_3x3\")");
-    out.quoted("variable_1", "related_pin_transition");
-    out.quoted("variable_2", "constrained_pin_transition");
-    out.line("index_1 (\"1, 2, 3\");");
-    out.line("index_2 (\"1, 2, 3\");");
+    let seven = "1, 2, 3, 4, 5, 6, 7";
+    template(out, "lu_table_template (\"delay_7x7\")", &[("input_net_transition", seven), ("total_output_net_capacitance", seven)]);
+    template(out, "power_lut_template (\"energy_7x7\")", &[("input_transition_time", seven), ("total_output_net_capacitance", seven)]);
+    template(out, "power_lut_template (\"energy_7\")", &[("input_transition_time", seven)]);
+    template(out, "lu_table_template (\"constraint_3x3\")", &[("related_pin_transition", "1, 2, 3"), ("constrained_pin_transition", "1, 2, 3")]);
+}
+
+// A table template whose variables each take a placeholder index.
+fn template(out: &mut Out, group: &str, variables: &[(&str, &str)]) {
+    out.open(group);
+    for (index, (variable, _)) in variables.iter().enumerate() {
+        out.quoted(&format!("variable_{}", index + 1), variable);
+    }
+    for (index, (_, points)) in variables.iter().enumerate() {
+        out.line(format!("index_{} (\"{points}\");", index + 1));
+    }
     out.close();
 }
 

@@ -21,12 +21,6 @@ fn gate_bar(cell: &mut Cell, gates: &[Rect], y0: i64) -> Rect {
     bar
 }
 
-// li1 from a column down to the VSSV rail, with one mcon on the rail.
-fn drop_to_vssv(cell: &mut Cell, column: &Rect) {
-    let cut = mcon(cell, column.centre().x, VSSV_CENTRE);
-    cell.rect(Layer::Li1, Rect::new(column.x0, cut.y0, column.x1, column.y1));
-}
-
 // mcons along a source or drain column, below a given top, and the met1
 // strap over them.
 fn strap(cell: &mut Cell, column: &Rect, top: i64) -> Rect {
@@ -42,12 +36,6 @@ fn strap(cell: &mut Cell, column: &Rect, top: i64) -> Rect {
         mcon(cell, column.centre().x, y + index * pitch);
     }
     first.union(&last).grow(M1_4_ENCLOSE_MCON, M1_5_ENCLOSE_MCON_ONE)
-}
-
-// li1 from a column up to a met1 supply centred at y, with one mcon.
-fn rise_to(cell: &mut Cell, column: &Rect, y: i64) {
-    let cut = mcon(cell, column.centre().x, y);
-    cell.rect(Layer::Li1, Rect::new(column.x0, column.y0, column.x1, cut.y1));
 }
 
 // -----------------------------------------------------------------------------
@@ -79,10 +67,10 @@ pub fn footer_8() -> Result<CellView> {
     for (index, column) in device.columns.iter().enumerate() {
         let metal = strap(&mut cell, column, column.y1);
         if index % 2 == 0 {
-            drop_to_vssv(&mut cell, column);
+            tie(&mut cell, column, VSSV_CENTRE);
             cell.rect(Layer::Met1, Rect::new(metal.x0, VSSV_CENTRE, metal.x1, metal.y1));
         } else {
-            rise_to(&mut cell, column, VGND_CENTRE);
+            tie(&mut cell, column, VGND_CENTRE);
             cell.rect(Layer::Met1, Rect::new(metal.x0, metal.y0, metal.x1, VGND_CENTRE));
         }
     }
@@ -130,7 +118,7 @@ pub fn scp_4() -> Result<CellView> {
 
     // sources on VPWR
     for column in device.columns.iter().skip(1).step_by(2) {
-        rise_to(&mut cell, column, VPWR_CENTRE);
+        tie(&mut cell, column, VPWR_CENTRE);
         let metal = strap(&mut cell, column, column.y1);
         cell.rect(Layer::Met1, Rect::new(metal.x0, metal.y0, metal.x1, VPWR_CENTRE));
     }
@@ -179,10 +167,10 @@ pub fn tap() -> Result<CellView> {
     let centre = column_x(0);
 
     let substrate = substrate_tap(&mut cell, centre, TAP_SUBSTRATE_Y, 2)?;
-    rise_to(&mut cell, &substrate, VGND_CENTRE);
+    tie(&mut cell, &substrate, VGND_CENTRE);
 
     let well = well_tap(&mut cell, centre, TAP_WELL_Y, 2)?;
-    rise_to(&mut cell, &well, VPWR_CENTRE);
+    tie(&mut cell, &well, VPWR_CENTRE);
 
     Ok(CellView { cell, ports: supply_ports(false), class: MacroClass::WellTap })
 }

@@ -56,12 +56,6 @@ fn join_gate(cell: &mut Cell, n: &MosTerminals, p: &MosTerminals, index: usize) 
     poly(cell, x - HALF_GATE, n.gates[index].y1, x + HALF_GATE, p.gates[index].y0);
 }
 
-// li1 from a column to a supply centred at y, with its mcon.
-fn tie(cell: &mut Cell, column: &Rect, y: i64) {
-    let cut = mcon(cell, column.centre().x, y);
-    li(cell, column.x0, column.y0.min(cut.y0), column.x1, column.y1.max(cut.y1));
-}
-
 // As tie, for a column off the site grid. The rail mcon and its li1 sit on
 // the grid (0.23 um to the right), where a mirrored row puts its own, and the
 // jog to it stays 0.255 um below the rail centre.

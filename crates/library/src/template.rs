@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 use geometry::lef::{Direction, Port, Site, Use};
+use devices::mcon;
 use geometry::{Cell, Layer, Rect};
 
 // ---- template numbers (nm) --------------------------------------------------
@@ -105,4 +106,10 @@ pub fn frame(name: &str, sites: i64, implants: Implants, bodies: bool) -> Cell {
         cell.pin_only("VNB", Layer::Pwell, Rect::centred(LI_GRID_OFFSET, VSSV_CENTRE, 170, 170));
     }
     cell
+}
+
+// li1 from a source or drain column to a supply centred at y, with its mcon.
+pub fn tie(cell: &mut Cell, column: &Rect, y: i64) {
+    let cut = mcon(cell, column.centre().x, y);
+    cell.rect(Layer::Li1, Rect::new(column.x0, column.y0.min(cut.y0), column.x1, column.y1.max(cut.y1)));
 }
