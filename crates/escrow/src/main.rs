@@ -7,9 +7,9 @@ use std::process::ExitCode;
 
 use characterize::{corners, figures, flow, handcheck, liberty, logic, result, verilog};
 use geometry::{gds, lef, mag, Library};
-use library::{all_cells, cells, sweeps, template, LIBRARY};
+use library::{all_cells, block, cells, sweeps, template, LIBRARY};
 
-const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]\n       escrow characterize CELL --corner NAME [--netlist FILE] [--out DIR]\n       escrow liberty [--results DIR] [--out DIR]\n       escrow verilog [--results DIR] [--out DIR]\n       escrow compare CELL [--liberty FILE] [--kit-liberty FILE] [--netlists DIR] [--limits FILE] [--out DIR]\n       escrow margin CELL [--stimulus FILE]\n       escrow butterfly CELL [--netlist FILE] [--corner NAME] [--seed N] [--draws N] [--out DIR]\n       escrow butterfly CELL --header FILE --netlist FILE [--draws N] [--out DIR]\n       escrow --help";
+const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]\n       escrow characterize CELL --corner NAME [--netlist FILE] [--out DIR]\n       escrow liberty [--results DIR] [--out DIR]\n       escrow verilog [--results DIR] [--out DIR]\n       escrow compare CELL [--liberty FILE] [--kit-liberty FILE] [--netlists DIR] [--limits FILE] [--out DIR]\n       escrow margin CELL [--stimulus FILE]\n       escrow butterfly CELL [--netlist FILE] [--corner NAME] [--seed N] [--draws N] [--out DIR]\n       escrow butterfly CELL --header FILE --netlist FILE [--draws N] [--out DIR]\n       escrow block NAME [--description FILE] [--out DIR]\n       escrow --help";
 
 const LIMITS: &str = "signoff/escrow_latch.limits.toml";
 
@@ -352,6 +352,50 @@ fn butterfly_cell(cell: &str, pairs: &[(String, String)]) -> Result<()> {
     Ok(())
 }
 
+// ---- block netlist --------------------------------------------------------------
+
+// The netlist and the placement facts are written side by side, both or neither.
+fn write_block(name: &str, description: &Path, out: &Path) -> Result<()> {
+    let file = description.display().to_string();
+    let parsed = block::read(description)?;
+    if parsed.name != name {
+        return Err(format!("{file}: describes {}, not {name}", parsed.name).into());
+    }
+    let mut drawn = Vec::new();
+    for view in all_cells()? {
+        let sites = u32::try_from(view.sites()?)?;
+        drawn.push(block::Drawn { name: view.cell.name.clone(), ports: view.port_names().iter().map(|p| p.to_string()).collect(), sites });
+    }
+    let netlist = block::netlist(&parsed, &drawn, &file)?;
+
+    std::fs::create_dir_all(out).map_err(named(out))?;
+    let files = [
+        (format!("{name}.v"), block::verilog(&netlist, "escrow block")),
+        (format!("{name}_placement.tcl"), block::placement_tcl(&netlist, "escrow block")),
+    ];
+    for (file, text) in &files {
+        write_file(out, &format!("{file}.part"), text)?;
+    }
+    for (file, _) in &files {
+        let path = out.join(file);
+        std::fs::rename(out.join(format!("{file}.part")), &path).map_err(named(&path))?;
+    }
+
+    let mut counts: Vec<(String, usize)> = Vec::new();
+    for instance in &netlist.instances {
+        match counts.iter_mut().find(|(master, _)| *master == instance.master) {
+            Some((_, count)) => *count += 1,
+            None => counts.push((instance.master.clone(), 1)),
+        }
+    }
+    let counts: Vec<String> = counts.iter().map(|(master, count)| format!("{count} {master}")).collect();
+    println!("block {name}: {} in {}", counts.join(", "), out.display());
+    for line in &netlist.waiting {
+        println!("block {name}: not drawn yet, {line}");
+    }
+    Ok(())
+}
+
 // ---- command line -------------------------------------------------------------
 
 // Pairs of an option and its value. An unknown, valueless or repeated
@@ -396,9 +440,10 @@ fn main() -> ExitCode {
         "compare" => &["--liberty", "--kit-liberty", "--netlists", "--limits", "--out"],
         "margin" => &["--stimulus"],
         "butterfly" => &["--netlist", "--corner", "--header", "--seed", "--draws", "--out"],
+        "block" => &["--description", "--out"],
         _ => return usage_error(&format!("unknown command '{command}'")),
     };
-    let named = matches!(command, "sweep" | "characterize" | "compare" | "margin" | "butterfly");
+    let named = matches!(command, "sweep" | "characterize" | "compare" | "margin" | "butterfly" | "block");
     let (name, rest) = match rest.split_first() {
         Some((name, tail)) if named && !name.starts_with("--") => (name.clone(), tail),
         _ if named => return usage_error(&format!("{command} needs a name")),
@@ -442,6 +487,11 @@ fn main() -> ExitCode {
             margin_cell(&name, stimulus).map(|_| true)
         }
         "butterfly" => butterfly_cell(&name, &pairs).map(|_| true),
+        "block" => {
+            let folder = format!("block/{name}");
+            let description = get("--description", &format!("{folder}/{name}.toml"));
+            write_block(&name, &description, &get("--out", &folder)).map(|_| true)
+        }
         "handcheck" => hand_checks(
             &get("--values", "build/signoff/escrow_latch/spec/values.csv"),
             &get("--out", "build/handcheck"),
