@@ -10,6 +10,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SWEEPS  := mos_sweep tap_guard_ring_sweep via_stack_sweep
 OPENROAD ?= openroad
+STA      ?= sta
 
 # Characterised cells, central cell first, and the corners with a Liberty
 CHARACTERIZED := ISOLAT_2 RDFF_1 INV_4 FOOTER_8 SCP_4
@@ -17,7 +18,7 @@ LIB_CORNERS   := tt ss
 NETLISTS      ?= build/extracted
 
 .PHONY: all escrow cells views sweeps xor pins test signoff handcheck pending check clean \
-        extract characterize liberty model-views
+        extract characterize liberty model-views block block-netlist timing plots
 
 all: cells
 
@@ -94,6 +95,56 @@ pins:
 	LEF_DIR=$(PINS_LEF) OUT_DIR=$(PINS_OUT) $(OPENROAD) -no_init -exit \
 	    -log $(PINS_OUT)/pin_access.log scripts/openroad/pin_access.tcl
 
+# ---- register file ------------------------------------------------------------
+
+# escrow block writes the netlist and the power-cell placement from
+# block/$(BLOCK)/$(BLOCK).toml, and OpenROAD runs one step a process, each
+# from the database of the step before. KLayout streams the routed DEF with
+# the cell GDS for sign-off's routed check.
+BLOCK       := regfile4
+BLOCK_OUT   := build/block/$(BLOCK)
+BLOCK_STEPS := floorplan power place route write
+
+block: cells
+	@mkdir -p $(BLOCK_OUT)
+	$(ESCROW) block $(BLOCK) --out $(BLOCK_OUT)
+	@for step in $(BLOCK_STEPS); do \
+	    start=$$(date +%s.%N); \
+	    STEP=$$step BLOCK=$(BLOCK) OUT_DIR=$(BLOCK_OUT) $(OPENROAD) -no_init -exit \
+	        scripts/openroad/block_step.tcl > $(BLOCK_OUT)/$$step.log 2>&1; \
+	    status=$$?; \
+	    grep '^block:' $(BLOCK_OUT)/$$step.log; \
+	    if [ $$status -ne 0 ]; then \
+	        echo "block: $$step failed (exit $$status), log in $(BLOCK_OUT)/$$step.log"; exit 1; \
+	    fi; \
+	    echo "$$start $$(date +%s.%N)" | awk -v step=$$step '{ printf "block: %s took %.1f s\n", step, $$2 - $$1 }'; \
+	done
+	$(PYTHON) scripts/klayout/def_to_gds.py --def $(BLOCK_OUT)/$(BLOCK).def --top $(BLOCK) \
+	    --out $(BLOCK_OUT)/$(BLOCK).gds
+
+# The committed netlist and placement facts are refreshed only here, and
+# sign-off's rebuilt check compares them with the ones make block writes.
+block-netlist: escrow
+	$(ESCROW) block $(BLOCK)
+
+# OpenSTA with the committed Liberty of each corner, the SDC and the
+# parasitics of the global routes. A negative slack prints as a MISS and
+# does not stop the run.
+timing: block
+	@status=0; \
+	for corner in $(LIB_CORNERS); do \
+	    CORNER=$$corner LIBERTY=$$(ls lib/escrow_latch__$${corner}_*.lib) BLOCK=$(BLOCK) \
+	        $(STA) -no_init -exit scripts/openroad/block_timing.tcl > $(BLOCK_OUT)/timing_$$corner.log 2>&1 \
+	        || status=1; \
+	    grep '^timing:' $(BLOCK_OUT)/timing_$$corner.log; \
+	done; \
+	exit $$status
+
+plots: block
+	@mkdir -p doc/figures
+	$(PYTHON) scripts/klayout/plot_block.py --gds $(BLOCK_OUT)/$(BLOCK).gds --top $(BLOCK) \
+	    --out doc/figures/$(BLOCK).png
+
 # ---- checks -------------------------------------------------------------------
 
 test:
@@ -113,8 +164,9 @@ pending:
 	@echo "---- signoff/pending ----"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-# Sign-off decides. The pending list and the hand checks are printed either way.
-check: test xor pins liberty
+# Sign-off decides. The pending list and the hand checks are printed either
+# way. The routed block follows the characterised cells.
+check: test xor pins liberty block timing
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; \

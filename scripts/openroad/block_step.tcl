@@ -1,0 +1,196 @@
+# ------------------------------------------------------------------------------
+# block_step.tcl : one OpenROAD step of a placed and routed block
+# ------------------------------------------------------------------------------
+
+proc env_or {name fallback} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $fallback
+}
+
+set block      [env_or BLOCK regfile4]
+set step       [env_or STEP ""]
+set source_dir [env_or BLOCK_DIR block/$block]
+set out_dir    [env_or OUT_DIR build/block/$block]
+set lef_dir    [env_or LEF_DIR lef]
+set site_name  escrow_latch_site
+set liberty    [env_or LIBERTY lib/escrow_latch__tt_025C_1v80.lib]
+set tech_lef   [file join [env_or PDK_ROOT ""] sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
+
+# Steps in order, each reading the database of the one before.
+set steps {floorplan power place route write}
+
+proc fail {message} {
+    puts "block: FAIL $::step: $message"
+    exit 1
+}
+
+proc note {message} {
+    puts "block: $::step: $message"
+}
+
+# ---- LEF files ------------------------------------------------------------------
+
+# Any message above INFO from the LEF reader fails the step, because OpenROAD
+# only warns about many lines that it then drops.
+proc read_clean {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    utl::redirectStringBegin
+    set failed [catch {read_lef $path} message]
+    set log [utl::redirectStringEnd]
+    set rejected {}
+    foreach line [split $log "\n"] {
+        if {[regexp {\[(WARNING|ERROR|CRITICAL)} $line] || [regexp {LEFPARS} $line]} {
+            lappend rejected $line
+        }
+    }
+    if {$failed || [llength $rejected] > 0} {
+        foreach line $rejected {
+            puts "block: $path: $line"
+        }
+        if {$failed} {
+            puts "block: $path: $message"
+        }
+        fail "$path is not read cleanly"
+    }
+}
+
+proc read_libraries {} {
+    set site_lef [file join $::lef_dir $::site_name.lef]
+    set cell_lefs [lsort [glob -nocomplain -directory $::lef_dir *.lef]]
+    set cell_lefs [lsearch -all -inline -not -exact $cell_lefs $site_lef]
+    if {[llength $cell_lefs] == 0} {
+        fail "$::lef_dir holds no cell LEF"
+    }
+    read_clean $::tech_lef
+    read_clean $site_lef
+    foreach path $cell_lefs {
+        read_clean $path
+    }
+    note "read [llength $cell_lefs] cell LEF files"
+}
+
+# ---- helpers for the step scripts -----------------------------------------------
+
+proc um {value} {
+    return [expr {round($value * [[ord::get_db] getDbuPerMicron])}]
+}
+
+proc dbu_to_um {value} {
+    return [expr {double($value) / [[ord::get_db] getDbuPerMicron]}]
+}
+
+proc site {name} {
+    foreach lib [[ord::get_db] getLibs] {
+        set found [$lib findSite $name]
+        if {$found ne "NULL"} {
+            return $found
+        }
+    }
+    fail "no site $name"
+}
+
+proc master {name} {
+    set found [[ord::get_db] findMaster $name]
+    if {$found eq "NULL"} {
+        fail "no master $name"
+    }
+    return $found
+}
+
+# Centre in x of a cell's pin shape on one layer, in um from the cell origin.
+proc pin_centre_x {master_name pin layer_name} {
+    set mterm [[master $master_name] findMTerm $pin]
+    if {$mterm eq "NULL"} {
+        fail "$master_name has no pin $pin"
+    }
+    set centres {}
+    foreach mpin [$mterm getMPins] {
+        foreach box [$mpin getGeometry] {
+            if {[[$box getTechLayer] getName] eq $layer_name} {
+                lappend centres [expr {([$box xMin] + [$box xMax]) / 2}]
+            }
+        }
+    }
+    if {[llength $centres] != 1} {
+        fail "$master_name $pin has [llength $centres] shapes on $layer_name, not one"
+    }
+    return [dbu_to_um [lindex $centres 0]]
+}
+
+# Runs a command and fails the step on any warning or error it prints,
+# except the message ids that are passed as allowed.
+proc clean {allowed args} {
+    utl::redirectStringBegin
+    set failed [catch {uplevel 1 $args} message]
+    set log [utl::redirectStringEnd]
+    set bad 0
+    foreach line [split $log "\n"] {
+        if {$line eq ""} {
+            continue
+        }
+        puts $line
+        if {[regexp {\[(WARNING|ERROR|CRITICAL) ([A-Z]+-[0-9]+)\]} $line -> level id]} {
+            if {[lsearch -exact $allowed $id] < 0} {
+                set bad 1
+            }
+        }
+    }
+    if {$failed} {
+        fail "[lindex $args 0]: $message"
+    }
+    if {$bad} {
+        fail "[lindex $args 0] printed a warning or error"
+    }
+    return $log
+}
+
+# ---- step -------------------------------------------------------------------------
+
+set index [lsearch -exact $steps $step]
+if {$index < 0} {
+    fail "unknown step '$step', expected one of $steps"
+}
+set placement [file join $out_dir ${block}_placement.tcl]
+if {![file isfile $placement]} {
+    fail "$placement: no such file (escrow block writes it)"
+}
+source $placement
+
+# The typical Liberty gives the placer and router the cells' timing and
+# drive. It is not kept in the database, so every step reads it.
+if {![file isfile $liberty]} {
+    fail "$liberty: no such file"
+}
+read_liberty $liberty
+
+if {$index == 0} {
+    read_libraries
+    set netlist [file join $out_dir $block.v]
+    if {![file isfile $netlist]} {
+        fail "$netlist: no such file"
+    }
+    read_verilog $netlist
+    link_design $block
+} else {
+    set previous [file join $out_dir [expr {$index}]_[lindex $steps [expr {$index - 1}]].odb]
+    if {![file isfile $previous]} {
+        fail "$previous: no such file"
+    }
+    read_db $previous
+}
+
+set script [file join $source_dir $step.tcl]
+if {![file isfile $script]} {
+    fail "$script: no such file"
+}
+source $script
+
+set database [file join $out_dir [expr {$index + 1}]_$step.odb]
+file delete -force $database
+write_db $database.part
+file rename -force $database.part $database
+note "wrote $database"
