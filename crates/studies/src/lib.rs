@@ -4,6 +4,7 @@
 
 pub mod butterfly;
 pub mod compare;
+pub mod def;
 pub mod leakage;
 pub mod liberty;
 pub mod margin;
