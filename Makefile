@@ -94,6 +94,17 @@ pins:
 	LEF_DIR=$(PINS_LEF) OUT_DIR=$(PINS_OUT) $(OPENROAD) -no_init -exit \
 	    -log $(PINS_OUT)/pin_access.log scripts/openroad/pin_access.tcl
 
+# ---- block DEF check ----------------------------------------------------------
+
+# Own rules for the routed register file: power-cell columns, PULSE_B and
+# SLEEP_B reach, one-piece supplies and HOLDP outputs.
+DEFCHECK_DEF   ?= build/block/regfile4/regfile4.def
+DEFCHECK_BLOCK ?= block/regfile4/regfile4.toml
+
+.PHONY: defcheck
+defcheck: escrow
+	$(ESCROW) defcheck $(DEFCHECK_DEF) --block $(DEFCHECK_BLOCK)
+
 # ---- checks -------------------------------------------------------------------
 
 test:

@@ -9,7 +9,7 @@ use characterize::{corners, figures, flow, handcheck, liberty, logic, result, ve
 use geometry::{gds, lef, mag, Library};
 use library::{all_cells, cells, sweeps, template, LIBRARY};
 
-const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]\n       escrow characterize CELL --corner NAME [--netlist FILE] [--out DIR]\n       escrow liberty [--results DIR] [--out DIR]\n       escrow verilog [--results DIR] [--out DIR]\n       escrow compare CELL [--liberty FILE] [--kit-liberty FILE] [--netlists DIR] [--limits FILE] [--out DIR]\n       escrow margin CELL [--stimulus FILE]\n       escrow butterfly CELL [--netlist FILE] [--corner NAME] [--seed N] [--draws N] [--out DIR]\n       escrow butterfly CELL --header FILE --netlist FILE [--draws N] [--out DIR]\n       escrow --help";
+const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]\n       escrow characterize CELL --corner NAME [--netlist FILE] [--out DIR]\n       escrow liberty [--results DIR] [--out DIR]\n       escrow verilog [--results DIR] [--out DIR]\n       escrow compare CELL [--liberty FILE] [--kit-liberty FILE] [--netlists DIR] [--limits FILE] [--out DIR]\n       escrow margin CELL [--stimulus FILE]\n       escrow butterfly CELL [--netlist FILE] [--corner NAME] [--seed N] [--draws N] [--out DIR]\n       escrow butterfly CELL --header FILE --netlist FILE [--draws N] [--out DIR]\n       escrow defcheck DEF --block TOML [--lef DIR] [--tech FILE]\n       escrow --help";
 
 const LIMITS: &str = "signoff/escrow_latch.limits.toml";
 
@@ -352,6 +352,21 @@ fn butterfly_cell(cell: &str, pairs: &[(String, String)]) -> Result<()> {
     Ok(())
 }
 
+// ---- block DEF check ---------------------------------------------------------
+
+// The technology LEF is read only for a via that the DEF does not define.
+fn def_check(def: &str, pairs: &[(String, String)]) -> Result<bool> {
+    use studies::defcheck;
+    let value = |key: &str| pairs.iter().find(|(k, _)| k == key).map(|(_, v)| PathBuf::from(v));
+    let block = value("--block").ok_or("defcheck needs --block")?;
+    let description = library::block::read(&block)?;
+    let views = studies::def::Views::read_folder(&value("--lef").unwrap_or_else(|| PathBuf::from("lef")))?;
+    let tech = value("--tech").or_else(defcheck::kit_tech_lef);
+    let report = defcheck::run(Path::new(def), &(&description.columns).into(), &views, tech.as_deref())?;
+    print!("{report}");
+    Ok(report.passed())
+}
+
 // ---- command line -------------------------------------------------------------
 
 // Pairs of an option and its value. An unknown, valueless or repeated
@@ -396,9 +411,10 @@ fn main() -> ExitCode {
         "compare" => &["--liberty", "--kit-liberty", "--netlists", "--limits", "--out"],
         "margin" => &["--stimulus"],
         "butterfly" => &["--netlist", "--corner", "--header", "--seed", "--draws", "--out"],
+        "defcheck" => &["--block", "--lef", "--tech"],
         _ => return usage_error(&format!("unknown command '{command}'")),
     };
-    let named = matches!(command, "sweep" | "characterize" | "compare" | "margin" | "butterfly");
+    let named = matches!(command, "sweep" | "characterize" | "compare" | "margin" | "butterfly" | "defcheck");
     let (name, rest) = match rest.split_first() {
         Some((name, tail)) if named && !name.starts_with("--") => (name.clone(), tail),
         _ if named => return usage_error(&format!("{command} needs a name")),
@@ -442,6 +458,7 @@ fn main() -> ExitCode {
             margin_cell(&name, stimulus).map(|_| true)
         }
         "butterfly" => butterfly_cell(&name, &pairs).map(|_| true),
+        "defcheck" => def_check(&name, &pairs),
         "handcheck" => hand_checks(
             &get("--values", "build/signoff/escrow_latch/spec/values.csv"),
             &get("--out", "build/handcheck"),
