@@ -924,6 +924,84 @@ RDFF_1    RET      5     5
 SCP_4     PULSE_B  3     3
 ========  =======  ====  ====
 
+5.2 Block DEF check
+-------------------
+
+``escrow defcheck`` reads the routed DEF of a block (DEF 5.8 as OpenROAD's
+``write_def`` writes it), the column pitches of the block's description, and
+the LEF views in ``lef/`` for the width of ``escrow_latch_site`` and the
+direction of every cell pin. ``make defcheck`` runs it on
+``build/block/regfile4/regfile4.def`` with ``block/regfile4/regfile4.toml``.
+It prints one line a rule with its figures and exits non-zero when any rule
+fails. The rules are listed in the following table.
+
+=======  ================  ==========================================================
+rule     subject           passes when
+=======  ================  ==========================================================
+columns  FOOTER_8, SCP_4   every instance lies within one site of its column's place
+                           on the pitch that the block's description states
+reach    PULSE_B, SLEEP_B  the pin is a primary INPUT whose net takes PULSE_B of every
+                           SCP_4 (SLEEP_B of every FOOTER_8) and holds no cell output
+                           and no other primary pin
+supply   VPWR, VSSV, VGND  the net's special wiring is one connected piece
+holdp    HOLDP X           no HOLDP output shares a net with an isolator input
+                           (ISOLAT_2 A, SRISO_2 A) or a VGND-domain output
+                           (ISOLAT_2 X, RDFF_1 Q, SRISO_2 X, RLAT4 Q)
+=======  ================  ==========================================================
+
+Instances of one cell whose x origins lie within one site of the least origin
+of a column belong to that column. Column k is expected k pitches to the right
+of the first column, and each instance's offset is taken from that place. The
+largest offset must not exceed one site, so a missing column fails with an
+offset of a whole pitch. A cell pin is a driver when its LEF direction is
+anything but INPUT.
+
+Only the SPECIALNETS wiring of a supply counts. The rails and pins of the cells
+are left out, so the followpins, stripes and straps that pdngen writes must
+join each supply on their own. Wires are taken at their width with no
+extension past their end points unless the DEF gives one, as OpenROAD stores
+them. Shapes on one layer join when they overlap or share an edge, and a via
+joins its shapes on every layer. Vias come from the DEF's VIAS section, where a
+rule-generated via is its cut array grown by each metal's enclosure, or, for a
+name not defined there, from the kit's technology LEF.
+
+The reader refuses, naming the file, line and rule, a DEF version other than
+5.8, an unknown section, a statement it does not read (for example a POLYGON or
+STYLE in special wiring, or a special wire that goes on past a via), a section
+whose statement count differs from its header, a file that ends before END
+DESIGN, and a component, cell pin or via that the views do not define. A
+refusal ends the check without a verdict and with a non-zero exit.
+
+The cases in ``tests/cases/def/`` are small hand-written blocks with a pitch of
+20 sites, three footer and three pump columns, and one HOLDP. HOLDP is not
+drawn yet, so its pin directions come from a hand-written LEF beside the cases.
+``cargo test`` runs them with the results of the following table, and each case
+that fails breaks only its own rule.
+
+========================  ==============================================  ===============================
+case                      change from ``block.def``                       result
+========================  ==============================================  ===============================
+block.def                 none                                            every rule passes
+column_one_site.def       footer column 1 one site right                  passes, +1.00 sites
+column_two_sites.def      footer column 1 two sites right                 columns FOOTER_8 fails, +2.00
+columns_worst_first.def   footer columns 1 and 2 off by 2 and 1 sites     fails at foot1, +2.00
+columns_worst_last.def    footer columns 1 and 2 off by 1 and 2 sites     fails at foot2, +2.00
+scp_two_sites.def         pump column 1 two sites left                    columns SCP_4 fails, -2.00
+supply_two_pieces.def     VGND stripe of row 2 without its vias           supply VGND fails, 2 pieces
+supply_tech_via.def       VSSV vias named M1M2_PR                         passes with a technology LEF
+pulse_from_gate.def       pump2 fed by an INV_4 output                    reach PULSE_B fails
+pulse_beside_output.def   an INV_4 output on the PULSE_B net              reach PULSE_B fails
+sleep_from_gate.def       foot5 fed by an INV_4 output                    reach SLEEP_B fails
+holdp_on_isolator.def     HOLDP X on the ISOLAT_2 A net                   holdp fails
+holdp_on_vgnd_output.def  HOLDP X on the ISOLAT_2 X net                   holdp fails
+truncated.def             cut off inside SPECIALNETS                      refused, rule truncated
+unknown_section.def       a STYLES section                                refused, rule section
+special_polygon.def       a POLYGON on VGND                               refused, rule syntax
+========================  ==============================================  ===============================
+
+A DEF path that does not exist is refused with rule file. The check has not
+yet been run on the routed register file.
+
 6. Budgets
 ==========
 
