@@ -144,6 +144,16 @@ plots: block
 	@mkdir -p doc/figures
 	$(PYTHON) scripts/klayout/plot_block.py --gds $(BLOCK_OUT)/$(BLOCK).gds --top $(BLOCK) \
 	    --out doc/figures/$(BLOCK).png
+# ---- block DEF check ----------------------------------------------------------
+
+# Own rules for the routed register file: power-cell columns, PULSE_B and
+# SLEEP_B reach, one-piece supplies and HOLDP outputs.
+DEFCHECK_DEF   ?= build/block/regfile4/regfile4.def
+DEFCHECK_BLOCK ?= block/regfile4/regfile4.toml
+
+.PHONY: defcheck
+defcheck: block
+	$(ESCROW) defcheck $(DEFCHECK_DEF) --block $(DEFCHECK_BLOCK)
 
 # ---- checks -------------------------------------------------------------------
 
@@ -166,7 +176,7 @@ pending:
 
 # Sign-off decides. The pending list and the hand checks are printed either
 # way. The routed block follows the characterised cells.
-check: test xor pins liberty block timing
+check: test xor pins liberty block defcheck timing
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; \

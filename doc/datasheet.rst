@@ -21,7 +21,7 @@ re-sized for the sky130_fd_pr devices.
 The cells are generated from device PCells by the project's Rust workspace and
 signed off with ``signoff``. At present the library contains the latch isolator ISOLAT_2,
 the retention flip-flop RDFF_1, the inverter INV_4 and the physical cells FOOTER_8, SCP_4, TAP and FILL_1. The
-other retention cells are open items (section 7).
+other retention cells are open items (section 8).
 
 2. Template
 ===========
@@ -469,7 +469,7 @@ On the schematic the same characterisation gave a CLK to Q of 311 ps rising
 and 271 ps falling at tt, so the drawn cell's wiring and junctions nearly
 double the delay. The internal clock C alone carries 4.1 fF of wiring across
 the 20 sites. A faster RDFF_1 (a wider NOR2 and CB inverter, or a shorter
-clock spine) is an open item of section 7.
+clock spine) is an open item of section 8.
 
 The hold of D rising is long because the master's transmission gate closes
 only after CLK has passed the clock inverter, the NOR2 and the CB inverter,
@@ -924,7 +924,233 @@ RDFF_1    RET      5     5
 SCP_4     PULSE_B  3     3
 ========  =======  ====  ====
 
-6. Budgets
+6. Register file
+================
+
+regfile4 is the 4-word retention register file that proves the cells in a
+placed and routed block. Words 0 and 1 are built with the cells drawn so far.
+Four RDFF_1 capture D on the rising edge of CLK, and each bit of a word is
+read out through an INV_4 on VSSV and an ISOLAT_2 that FENCE closes. Words 2
+and 3 (RLAT4 and SRISO_2), the BUF_8 that buffers the captured data, and the
+CONB and HOLDP of the status output keep their places in the block's
+description and join the netlist when their cells are drawn.
+
+6.1 Netlist and floorplan
+-------------------------
+
+``escrow block regfile4`` writes ``block/regfile4/regfile4.v`` and the
+placement facts ``block/regfile4/regfile4_placement.tcl`` from the description
+``block/regfile4/regfile4.toml``. Both are generated and committed, and
+sign-off's rebuilt check compares them with the copies that ``make block``
+writes under ``build/block/regfile4/``. The ports of the block are listed in
+the following table.
+
+=======  =========  ==============================================================
+port     direction  function
+=======  =========  ==============================================================
+CLK      input      clock of the RDFF_1 capture stage
+RET      input      retention of RDFF_1, launched from the falling edge of CLK
+D[3:0]   input      data
+FENCE    input      high, every ISOLAT_2 of words 0 and 1 holds its output
+SLEEP_B  input      gate of every FOOTER_8, low in standby
+PULSE_B  input      gate of every SCP_4, pulsed low to charge VSSV
+Q0[3:0]  output     word 0, from ISOLAT_2 on VGND
+Q1[3:0]  output     word 1, from ISOLAT_2 on VGND
+VPWR     inout      supply
+VSSV     inout      footer-switched ground of the VSSV domain
+VGND     inout      ground
+=======  =========  ==============================================================
+
+The core is 4 rows of 120 sites of ``escrow_latch_site``, 55.20 by 21.76 um
+with its origin at (4.60, 5.44) um, a whole number of sites in x and of rows
+in y. The die is 64.40 by 32.64 um. Rows alternate R0 and MX from the bottom.
+FOOTER_8 and SCP_4 are placed first as FIXED instances, one of each column in
+every row.
+The footer columns start at sites 19 and 79 and the SCP columns at sites 31
+and 91, so both pitches are 60 sites (27.60 um). ``tapcell`` then places TAP
+at a distance of 14 um. It drops a tap that would overlap a FIXED cell without
+a message, so the footer column ends before site 30 and the SCP column starts
+after it. The taps lie at sites 30, 60 and 90 of rows 0 and 3, site 60 of row
+1, and sites 30 and 90 of row 2. Rows 0 and 1 share an n-well, as do rows 2
+and 3, so every point of the core lies within 14.03 um in x of a tap in its
+own well. No check of the project measures the latch-up distance. The cell counts of the routed block are listed in the following
+table.
+
+========  =====
+cell      count
+========  =====
+RDFF_1    4
+INV_4     8
+ISOLAT_2  8
+FOOTER_8  8
+SCP_4     8
+TAP       9
+FILL_1    127
+========  =====
+
+6.2 Power grid
+--------------
+
+``set_voltage_domain`` names VPWR as power, VSSV as ground and VGND as the
+secondary supply of one domain, and pdngen draws the grid of the following
+table. Offsets are to the centre of each shape.
+
+======  =========  =====================================================================
+layer   nets       shapes
+======  =========  =====================================================================
+met1    VPWR VSSV  followpins 0.48 um on the row rails
+met1    VGND       0.26 um stripes on the VGND track of every row, 2.55 um above the
+                   bottom of an R0 row and mirrored in an MX row
+met2    VGND       1.6 um straps on the footer columns, centred on the footer's via1
+                   landing 2.53 um from the cell origin
+met2    VPWR VSSV  1.6 um straps 0.5 um apart, straddling the SCP columns
+met5    all three  1.6 um stripes 1.7 um apart across the core, holding the block pins
+======  =========  =====================================================================
+
+The grid connects met1 to met2 and met2 to met5. VGND has no met4 straps,
+because pdngen put no via from a met4 strap onto a 0.26 um stripe and printed
+no message. A VGND strap 0.16 um off the landing passed detailed routing and
+failed Magic's DRC, so its offset is taken from FOOTER_8's LEF.
+``check_power_grid`` passes for VPWR, VSSV and VGND, and the DEF check of
+section 6.4 finds each supply one piece in the wiring alone.
+
+6.3 Placement, routing and sign-off
+-----------------------------------
+
+Global and detailed placement run at a density of 0.75, and FILL_1 fills every
+gap, because the VGND stripes end at the outer straps and cells beyond them
+reach VGND only through the tracks of the cells they abut. There is no clock
+tree. The clock has four RDFF_1 sinks and the library has no clock buffer yet,
+so CLK is routed as a plain net and timed as an ideal clock. Signals route on
+met1 to met4. Detailed routing (``-or_seed 1``, two threads) left no
+violation. KLayout streams the routed DEF with the cell GDS
+(``scripts/klayout/def_to_gds.py``), taking each cell from its GDS and
+checking that it holds the shapes of that GDS.
+
+The routed block of ``make plots`` is shown below.
+
+.. figure:: figures/regfile4.png
+   :width: 100%
+
+   regfile4 after detailed routing, drawn by ``scripts/klayout/plot_block.py``
+   from ``build/block/regfile4/regfile4.gds`` with the kit's layer properties.
+
+Sign-off's routed check on the stream of ``make block`` found no violation in
+Magic's DRC or in KLayout's, and LVS matched 376 devices against the netlist.
+The check leaves out timing, antennas and density.
+
+OpenSTA (``make timing``, ``scripts/openroad/block_timing.tcl``) reads the
+netlist, the committed Liberty of each corner, ``block/regfile4/regfile4.sdc``
+and the parasitics that OpenROAD estimated from the global routes. The clock
+period is 10 ns. Inputs and outputs carry 20% of the period as their largest
+delay, and RET is launched from the falling edge of CLK as RDFF_1 requires.
+FENCE, SLEEP_B and PULSE_B change only with CLK stopped and are held at their
+active-mode values. The worst slacks of ``make check`` are listed in the
+following table.
+
+======  =============  ===========  ============
+corner  Liberty        setup (ns)   hold (ns)
+======  =============  ===========  ============
+tt      tt_025C_1v80   7.036        0.302
+ss      ss_100C_1v60   6.472        0.188
+======  =============  ===========  ============
+
+A negative slack prints as MISS in ``make check`` and does not stop the run.
+
+6.4 Block DEF check
+-------------------
+
+``escrow defcheck`` reads the routed DEF of a block (DEF 5.8 as OpenROAD's
+``write_def`` writes it), the column pitches of the block's description, and
+the LEF views in ``lef/`` for the width of ``escrow_latch_site`` and the
+direction of every cell pin. ``make defcheck`` runs it on
+``build/block/regfile4/regfile4.def`` with ``block/regfile4/regfile4.toml``.
+It prints one line a rule with its figures and exits non-zero when any rule
+fails. The rules are listed in the following table.
+
+=======  ================  ==========================================================
+rule     subject           passes when
+=======  ================  ==========================================================
+columns  FOOTER_8, SCP_4   every instance lies within one site of its column's place
+                           on the pitch that the block's description states
+reach    PULSE_B, SLEEP_B  the pin is a primary INPUT whose net takes PULSE_B of every
+                           SCP_4 (SLEEP_B of every FOOTER_8) and holds no cell output
+                           and no other primary pin
+supply   VPWR, VSSV, VGND  the net's special wiring is one connected piece
+holdp    HOLDP X           no HOLDP output shares a net with an isolator input
+                           (ISOLAT_2 A, SRISO_2 A) or a VGND-domain output
+                           (ISOLAT_2 X, RDFF_1 Q, SRISO_2 X, RLAT4 Q)
+=======  ================  ==========================================================
+
+Instances of one cell whose x origins lie within one site of the least origin
+of a column belong to that column. Column k is expected k pitches to the right
+of the first column, and each instance's offset is taken from that place. The
+largest offset must not exceed one site, so a missing column fails with an
+offset of a whole pitch. A cell pin is a driver when its LEF direction is
+anything but INPUT.
+
+Only the SPECIALNETS wiring of a supply counts. The rails and pins of the cells
+are left out, so the followpins, stripes and straps that pdngen writes must
+join each supply on their own. Wires are taken at their width with no
+extension past their end points unless the DEF gives one, as OpenROAD stores
+them. Shapes on one layer join when they overlap or share an edge, and a via
+joins its shapes on every layer. Vias come from the DEF's VIAS section, where a
+rule-generated via is its cut array grown by each metal's enclosure, or, for a
+name not defined there, from the kit's technology LEF.
+
+The reader refuses, naming the file, line and rule, a DEF version other than
+5.8, an unknown section, a statement it does not read (for example a POLYGON or
+STYLE in special wiring, or a special wire that goes on past a via), a section
+whose statement count differs from its header, a file that ends before END
+DESIGN, and a component, cell pin or via that the views do not define. A
+refusal ends the check without a verdict and with a non-zero exit.
+
+The cases in ``tests/cases/def/`` are small hand-written blocks with a pitch of
+20 sites, three footer and three pump columns, and one HOLDP. HOLDP is not
+drawn yet, so its pin directions come from a hand-written LEF beside the cases.
+``cargo test`` runs them with the results of the following table, and each case
+that fails breaks only its own rule.
+
+========================  ==============================================  ===============================
+case                      change from ``block.def``                       result
+========================  ==============================================  ===============================
+block.def                 none                                            every rule passes
+column_one_site.def       footer column 1 one site right                  passes, +1.00 sites
+column_two_sites.def      footer column 1 two sites right                 columns FOOTER_8 fails, +2.00
+columns_worst_first.def   footer columns 1 and 2 off by 2 and 1 sites     fails at foot1, +2.00
+columns_worst_last.def    footer columns 1 and 2 off by 1 and 2 sites     fails at foot2, +2.00
+scp_two_sites.def         pump column 1 two sites left                    columns SCP_4 fails, -2.00
+supply_two_pieces.def     VGND stripe of row 2 without its vias           supply VGND fails, 2 pieces
+supply_tech_via.def       VSSV vias named M1M2_PR                         passes with a technology LEF
+pulse_from_gate.def       pump2 fed by an INV_4 output                    reach PULSE_B fails
+pulse_beside_output.def   an INV_4 output on the PULSE_B net              reach PULSE_B fails
+sleep_from_gate.def       foot5 fed by an INV_4 output                    reach SLEEP_B fails
+holdp_on_isolator.def     HOLDP X on the ISOLAT_2 A net                   holdp fails
+holdp_on_vgnd_output.def  HOLDP X on the ISOLAT_2 X net                   holdp fails
+truncated.def             cut off inside SPECIALNETS                      refused, rule truncated
+unknown_section.def       a STYLES section                                refused, rule section
+special_polygon.def       a POLYGON on VGND                               refused, rule syntax
+========================  ==============================================  ===============================
+
+A DEF path that does not exist is refused with rule file. On the routed
+register file of ``make check`` every rule passes with the figures of the
+following table.
+
+========  ========  ===========================================================
+rule      subject   figures
+========  ========  ===========================================================
+columns   FOOTER_8  8 in 2 columns at 60 sites, worst offset 0.00 sites
+columns   SCP_4     8 in 2 columns at 60 sites, worst offset 0.00 sites
+reach     PULSE_B   the primary input reaches 8 of 8 SCP_4 and no cell output
+reach     SLEEP_B   the primary input reaches 8 of 8 FOOTER_8 and no cell output
+supply    VPWR      1 piece of 7 wires and 10 vias
+supply    VSSV      1 piece of 8 wires and 12 vias
+supply    VGND      1 piece of 9 wires and 14 vias
+holdp     HOLDP X   no HOLDP in the block yet
+========  ========  ===========================================================
+
+
+7. Budgets
 ==========
 
 CI must end within 60 minutes on a two-core machine. The whole of ``.ci/run``
@@ -974,13 +1200,32 @@ step                                            two cores (s)
 ``make pins``                                   2
 ==============================================  =============
 
+The register-file steps were timed with ``farm-bench --pin 0,1`` on two
+cores, as the median of three runs after one warm-up run, with the results in
+the following table. The route step holds global routing, the parasitic
+estimate and detailed routing, and the probe of the plan took about 4 s for
+OpenROAD on a block of this size.
+
+==============================================  =============
+step                                            two cores (s)
+==============================================  =============
+``make block`` (cells up to date)               14.2
+each of floorplan, power, place and write       0.3
+route                                           12.4
+``def_to_gds.py``                               0.3
+``escrow defcheck``                             0.01
+OpenSTA slack at one corner                     0.1
+``plot_block.py``                               0.6
+sign-off's routed check (one run)               10.1
+==============================================  =============
+
 The butterfly Monte Carlo was timed on two cores with ``signoff sim
 signoff/escrow_latch.toml snm_isolat --samples 2`` and the same for
 snm_rdff. It took 6.3 s and 15.3 s, two model loads of 30 draws for each
 cell. ``escrow butterfly`` for both cells side by side, each with its
 nominal run, took 28 s on two cores.
 
-7. Open items
+8. Open items
 =============
 
 ``signoff/pending`` lists every check, specification row, cell, study and

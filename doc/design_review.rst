@@ -49,7 +49,12 @@ today. Items that are not built yet are on the pending list,
      - high
      - Each isolator input is driven by an INV_4 on VSSV, and HOLDP is used
        only on a primary output driven from VSSV with no isolator.
-     - Not built yet. The block DEF check (``roadmap:block:def_check``).
+     - The holdp rule of the block DEF check (``make defcheck`` in ``make
+       check``, datasheet section 6.4), with the cases
+       ``holdp_on_isolator.def`` and ``holdp_on_vgnd_output.def`` failing as
+       they must. The routed block has no HOLDP yet, and every ISOLAT_2 input
+       in it is an INV_4 output on VSSV. The block standby current is not
+       built yet (``escrow_latch:spec:block_*``).
    * - 3
      - With R0 and MX rows each VSSV and VPWR rail is shared by one pair of rows
        only. Straps on VGND alone leave eight rows with five VSSV and four VPWR
@@ -57,8 +62,11 @@ today. Items that are not built yet are on the pending list,
      - high
      - pdngen straps all three supplies on met2, and the footer count is taken
        for one shared VSSV net.
-     - Not built yet. Routed LVS of the register file and the DEF check for
-       one-piece supplies.
+     - Sign-off's routed check on regfile4, whose LVS matched 376 devices
+       with one net each for VPWR, VSSV and VGND, ``check_power_grid`` for
+       each supply in the block's write step, and the supply rule of the
+       block DEF check, which found each supply one piece in the DEF's wiring
+       alone and fails the case ``supply_two_pieces.def``.
    * - 4
      - A sign-off configuration with only the central cells cannot judge a
        block that also uses INV_4, BUF_8, CONB, HOLDP and SCP_4, and the locked
@@ -78,7 +86,9 @@ today. Items that are not built yet are on the pending list,
        the same width.
      - The template, with sign-off's drc and abutment checks on FOOTER_8,
        SCP_4, TAP and FILL_1. FOOTER_8 carries a via1 with a met2 landing on
-       the track and passes drc. Routed DRC is not built yet.
+       the track and passes drc. In regfile4 the 0.26 um VGND stripes carry
+       the vias of the met2 straps, and sign-off's routed check found no
+       violation in Magic's or KLayout's DRC.
    * - 6
      - Magic rebuilds nsdm, psdm, hvtp and npc from the device types when it
        writes GDS. Full-width implant bands in the generated GDS then differ
@@ -133,6 +143,12 @@ today. Items that are not built yet are on the pending list,
        a 0.37 ps setup of a synthetic latch to 0.1 ps, and sign-off's arcs
        check finds ISOLAT_2 working at each listed setup and hold and disturbed
        30% short of it, at tt and ss.
+
+The review also raised points that it could not show without simulation and
+left to the benches of the plan. One of them is built. tapcell drops a tap
+that would overlap a FIXED footer or SCP without a message, so regfile4 puts
+its power-cell columns clear of the tap sites, and sign-off's routed check
+found no DRC violation on the block.
 
 2. Second round
 ===============
@@ -237,7 +253,7 @@ stands in ``signoff/pending``.
      - high
      - The Monte Carlo runs the butterfly on parallel copies in one deck, and
        the budget gains lines for it and for the block benches.
-     - The budget table of the datasheet (section 6), each CI step timed on
+     - The budget table of the datasheet (section 7), each CI step timed on
        two cores. The Monte Carlo took 22 s of two cores in sign-off for
        ISOLAT_2 and RDFF_1. The block benches are not built yet, so their
        lines are not measured.

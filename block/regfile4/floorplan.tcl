@@ -53,8 +53,8 @@ note [format "core %.2f by %.2f um at (%.2f, %.2f), die %.2f by %.2f um" \
 
 # ---- footers and SCPs ---------------------------------------------------------------
 
-# The power cells go in first, FIXED, in the row's own orientation, so the
-# placer fills the gaps between the columns.
+# The power cells go in first, in the row's own orientation, so the placer
+# fills the gaps between the columns. OpenDB's FIRM is FIXED in the DEF.
 foreach cell $fixed_cells {
     lassign $cell name master_name row column_site
     set inst [$block_db findInst $name]

@@ -54,12 +54,13 @@ def plot(gds, top, out, width, max_bytes):
     if missing:
         raise InputError(f"{properties} has no layer {', '.join(missing)}")
 
+    # The image frames the block with a margin of 1 um, at the block's own
+    # aspect ratio.
     view.max_hier()
-    view.zoom_fit()
-    box = layout.cell(top).dbbox()
+    box = layout.cell(top).dbbox().enlarged(1.0, 1.0)
     height = max(1, round(width * box.height() / box.width()))
     partial = out + ".part.png"
-    view.save_image_with_options(partial, width, height, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(partial, width, height, 0, 0, 0, box, False)
     size = os.path.getsize(partial)
     if size > max_bytes:
         os.remove(partial)
