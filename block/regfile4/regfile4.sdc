@@ -5,6 +5,9 @@
 set period 10.0
 create_clock -name CLK -period $period [get_ports CLK]
 
+# The clock is ideal, so its pins see this transition and not the input one.
+set_clock_transition 0.1 [get_clocks CLK]
+
 # ---- inputs -------------------------------------------------------------------------
 
 # Data comes from a register on the same clock. The least input delay is the

@@ -49,6 +49,19 @@ def macro_names(lef_files):
     return names
 
 
+# KLayout reads a DEF cut off after its header or after a whole section
+# without an error, so the file must end with END DESIGN.
+def check_complete(def_path):
+    with open(def_path, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        tail = handle.read().decode("ascii", "replace")
+    statements = [line.split("#")[0].split() for line in tail.splitlines()]
+    statements = [fields for fields in statements if fields]
+    if not statements or statements[-1] != ["END", "DESIGN"]:
+        raise InputError(f"{def_path} does not end with END DESIGN")
+
+
 def shape_count(layout, cell):
     return sum(cell.shapes(index).size() for index in layout.layer_indexes())
 
@@ -58,6 +71,7 @@ def shape_count(layout, cell):
 def stream(def_path, lef_dir, gds_dir, top, out):
     if not os.path.isfile(def_path):
         raise InputError(f"missing DEF {def_path}")
+    check_complete(def_path)
     tech_lef = kit_file("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     layer_map = kit_file("libs.tech/klayout/tech/sky130A.map")
     # The reader takes relative LEF paths from the DEF's folder.

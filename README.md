@@ -28,9 +28,18 @@ each of them at tt and ss, and writes the Liberty and Verilog views into
 with what was just rebuilt. `make pins` has OpenROAD read every committed LEF
 and run pin access on every cell in R0 and MX, and `make check` runs it too.
 
+`make block` places and routes the register file regfile4 with OpenROAD from
+`block/regfile4/` and streams it with KLayout into `build/block/regfile4/`.
+`make defcheck` runs the project's own check of its routed DEF, `make timing`
+reports the worst setup and hold slack at tt and ss with OpenSTA, and
+`make plots` draws `doc/figures/regfile4.png` from the GDS. `make check` runs
+the block, its DEF check and its timing after the characterised cells and
+before sign-off, whose routed check runs DRC and LVS on the block.
+`make block-netlist` refreshes the committed netlist and placement facts.
+
 ## Tools
 
-The project needs Rust (cargo), make, ngspice, Magic, Netgen, KLayout, OpenROAD, the
+The project needs Rust (cargo), make, ngspice, Magic, Netgen, KLayout, OpenROAD, OpenSTA, the
 sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is
 installed on the project's machines. `signoff run signoff/escrow_latch.toml`
 judges the library, and its last line decides: only `SIGNOFF PASS` is signed
