@@ -2,12 +2,7 @@
 # block_step.tcl : one OpenROAD step of a placed and routed block
 # ------------------------------------------------------------------------------
 
-proc env_or {name fallback} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $fallback
-}
+source [file join [file dirname [info script]] common.tcl]
 
 set block      [env_or BLOCK regfile4]
 set step       [env_or STEP ""]
@@ -32,32 +27,6 @@ proc note {message} {
 
 # ---- LEF files ------------------------------------------------------------------
 
-# Any message above INFO from the LEF reader fails the step, because OpenROAD
-# only warns about many lines that it then drops.
-proc read_clean {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    utl::redirectStringBegin
-    set failed [catch {read_lef $path} message]
-    set log [utl::redirectStringEnd]
-    set rejected {}
-    foreach line [split $log "\n"] {
-        if {[regexp {\[(WARNING|ERROR|CRITICAL)} $line] || [regexp {LEFPARS} $line]} {
-            lappend rejected $line
-        }
-    }
-    if {$failed || [llength $rejected] > 0} {
-        foreach line $rejected {
-            puts "block: $path: $line"
-        }
-        if {$failed} {
-            puts "block: $path: $message"
-        }
-        fail "$path is not read cleanly"
-    }
-}
-
 proc read_libraries {} {
     set site_lef [file join $::lef_dir $::site_name.lef]
     set cell_lefs [lsort [glob -nocomplain -directory $::lef_dir *.lef]]
@@ -65,10 +34,10 @@ proc read_libraries {} {
     if {[llength $cell_lefs] == 0} {
         fail "$::lef_dir holds no cell LEF"
     }
-    read_clean $::tech_lef
-    read_clean $site_lef
+    read_clean block $::tech_lef
+    read_clean block $site_lef
     foreach path $cell_lefs {
-        read_clean $path
+        read_clean block $path
     }
     note "read [llength $cell_lefs] cell LEF files"
 }

@@ -2,12 +2,7 @@
 # block_timing.tcl : worst setup and hold slack at one corner
 # ------------------------------------------------------------------------------
 
-proc env_or {name fallback} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $fallback
-}
+source [file join [file dirname [info script]] common.tcl]
 
 set block   [env_or BLOCK regfile4]
 set corner  [env_or CORNER ""]

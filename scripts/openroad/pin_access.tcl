@@ -2,12 +2,7 @@
 # pin_access.tcl : OpenROAD reads every LEF and reaches every pin
 # ------------------------------------------------------------------------------
 
-proc env_or {name fallback} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $fallback
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # The tests point LEF_DIR and OUT_DIR at copies. The counts are written only
 # when every check passes.
@@ -27,30 +22,8 @@ proc fail {message} {
 
 # ---- LEF files ------------------------------------------------------------------
 
-# Every message above INFO from the LEF reader fails the run, because OpenROAD
-# only warns about many lines that it drops.
-proc read_clean {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    utl::redirectStringBegin
-    set failed [catch {read_lef $path} message]
-    set log [utl::redirectStringEnd]
-    set rejected {}
-    foreach line [split $log "\n"] {
-        if {[regexp {\[(WARNING|ERROR|CRITICAL)} $line] || [regexp {LEFPARS} $line]} {
-            lappend rejected $line
-        }
-    }
-    if {$failed || [llength $rejected] > 0} {
-        foreach line $rejected {
-            puts "pins: $path: $line"
-        }
-        if {$failed} {
-            puts "pins: $path: $message"
-        }
-        fail "$path is not read cleanly"
-    }
+proc read_lef_file {path} {
+    read_clean pins $path
     puts "pins: read $path"
 }
 
@@ -61,10 +34,10 @@ if {[llength $cell_lefs] == 0} {
     fail "$lef_dir holds no cell LEF"
 }
 
-read_clean $tech_lef
-read_clean $site_lef
+read_lef_file $tech_lef
+read_lef_file $site_lef
 foreach path $cell_lefs {
-    read_clean $path
+    read_lef_file $path
 }
 
 # ---- design ---------------------------------------------------------------------
