@@ -1042,8 +1042,9 @@ The check leaves out timing, antennas and density.
 OpenSTA (``make timing``, ``scripts/openroad/block_timing.tcl``) reads the
 netlist, the committed Liberty of each corner, ``block/regfile4/regfile4.sdc``
 and the parasitics that OpenROAD estimated from the global routes. The clock
-period is 10 ns. Inputs and outputs carry 20% of the period as their largest
-delay, and RET is launched from the falling edge of CLK as RDFF_1 requires.
+period is 10 ns and the ideal clock has a transition of 0.1 ns. Inputs and
+outputs carry 20% of the period as their largest delay, and RET is launched
+from the falling edge of CLK as RDFF_1 requires.
 FENCE, SLEEP_B and PULSE_B change only with CLK stopped and are held at their
 active-mode values. The worst slacks of ``make check`` are listed in the
 following table.
@@ -1051,11 +1052,16 @@ following table.
 ======  =============  ===========  ============
 corner  Liberty        setup (ns)   hold (ns)
 ======  =============  ===========  ============
-tt      tt_025C_1v80   7.036        0.302
-ss      ss_100C_1v60   6.472        0.188
+tt      tt_025C_1v80   7.005        0.286
+ss      ss_100C_1v60   6.431        0.158
 ======  =============  ===========  ============
 
 A negative slack prints as MISS in ``make check`` and does not stop the run.
+The test ``tests/openroad/test_block_timing.sh`` times one RDFF_1 driving one
+INV_4 and compares the setup and hold slack with a hand calculation from the
+Liberty tables (``tests/openroad/hand_slack.py``). They agree within 0.3 ps
+against a tolerance of 5 ps, and the other edge of each check lies 78 ps
+(setup) and 166 ps (hold) away.
 
 6.4 Block DEF check
 -------------------
