@@ -4,6 +4,8 @@
 
 pub mod butterfly;
 pub mod compare;
+pub mod def;
+pub mod defcheck;
 pub mod leakage;
 pub mod liberty;
 pub mod margin;
