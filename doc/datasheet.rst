@@ -1088,11 +1088,13 @@ holdp    HOLDP X           no HOLDP output shares a net with an isolator input
                            (ISOLAT_2 X, RDFF_1 Q, SRISO_2 X, RLAT4 Q)
 =======  ================  ==========================================================
 
-Instances of one cell whose x origins lie within one site of the least origin
-of a column belong to that column. Column k is expected k pitches to the right
-of the first column, and each instance's offset is taken from that place. The
-largest offset must not exceed one site, so a missing column fails with an
-offset of a whole pitch. A cell pin is a driver when its LEF direction is
+Each instance of a cell belongs to the column of the whole pitch nearest its
+x origin, counted from the least origin of that cell, so a column may hold
+instances a site to either side of its place. The columns that hold instances
+are numbered in order, column k is expected k pitches to the right of the
+least origin, and each instance's offset is taken from that place. The largest
+offset must not exceed one site, so a missing column fails with an offset of a
+whole pitch. A cell pin is a driver when its LEF direction is
 anything but INPUT.
 
 Only the SPECIALNETS wiring of a supply counts. The rails and pins of the cells
@@ -1122,6 +1124,7 @@ case                      change from ``block.def``                       result
 ========================  ==============================================  ===============================
 block.def                 none                                            every rule passes
 column_one_site.def       footer column 1 one site right                  passes, +1.00 sites
+column_straddles.def      footer column 1 one site right and one left     passes, +1.00 sites
 column_two_sites.def      footer column 1 two sites right                 columns FOOTER_8 fails, +2.00
 columns_worst_first.def   footer columns 1 and 2 off by 2 and 1 sites     fails at foot1, +2.00
 columns_worst_last.def    footer columns 1 and 2 off by 1 and 2 sites     fails at foot2, +2.00

@@ -173,27 +173,28 @@ impl<'a> Block<'a> {
 
 // ---- columns ------------------------------------------------------------------
 
-// Instances whose x origins lie within one site of a column's first (least)
-// origin form that column. Column k belongs k pitches right of the first
-// column, and each instance's offset is taken from that ideal x, so a missing
-// column shows as an offset of a whole pitch.
-pub fn column_offsets(origins: &[i64], pitch: i64, site: i64) -> (Vec<i64>, usize) {
-    let mut order: Vec<usize> = (0..origins.len()).collect();
-    order.sort_by_key(|&i| (origins[i], i));
-    let mut offsets = vec![0; origins.len()];
-    let mut columns = 0;
-    let mut start: Option<i64> = None;
-    let Some(&first) = order.first() else {
-        return (offsets, 0);
+// Each instance belongs to the column of the nearest whole pitch right of the
+// least origin, so one column may hold instances a site to either side of its
+// place. The columns that hold instances are numbered in order and column k
+// belongs k pitches right of the least origin, so a missing column shows as
+// an offset of a whole pitch.
+pub fn column_offsets(origins: &[i64], pitch: i64) -> (Vec<i64>, usize) {
+    let Some(&first) = origins.iter().min() else {
+        return (Vec::new(), 0);
     };
-    for &i in &order {
-        if start.is_none_or(|s| origins[i] - s > site) {
-            start = Some(origins[i]);
-            columns += 1;
-        }
-        offsets[i] = origins[i] - (origins[first] + (columns as i64 - 1) * pitch);
-    }
-    (offsets, columns)
+    let nearest: Vec<i64> = origins.iter().map(|&x| (x - first + pitch / 2).div_euclid(pitch)).collect();
+    let mut occupied = nearest.clone();
+    occupied.sort_unstable();
+    occupied.dedup();
+    let offsets = origins
+        .iter()
+        .zip(&nearest)
+        .map(|(&x, k)| {
+            let rank = occupied.binary_search(k).unwrap_or_default() as i64;
+            x - (first + rank * pitch)
+        })
+        .collect();
+    (offsets, occupied.len())
 }
 
 // Index of the offset of greatest size, the earlier one on a tie.
@@ -219,7 +220,7 @@ fn columns(def: &Def, cell: &str, pitch_sites: u32, site: i64) -> Rule {
     }
 
     let origins: Vec<i64> = instances.iter().filter_map(|c| c.origin.map(|o| o.0)).collect();
-    let (offsets, count) = column_offsets(&origins, pitch_sites as i64 * site, site);
+    let (offsets, count) = column_offsets(&origins, pitch_sites as i64 * site);
     let Some(index) = worst(&offsets) else {
         return rule(false, format!("no {cell} in the DEF"));
     };
@@ -479,19 +480,29 @@ mod tests {
     const PITCH: i64 = 20 * SITE;
 
     #[test]
-    fn columns_group_within_one_site_of_their_first_origin() {
-        let (offsets, count) = column_offsets(&[920, 920 + SITE, 920 + PITCH, 920 + PITCH - SITE], PITCH, SITE);
+    fn columns_take_the_nearest_pitch() {
+        let (offsets, count) = column_offsets(&[920, 920 + SITE, 920 + PITCH, 920 + PITCH - SITE], PITCH);
         assert_eq!(count, 2);
         assert_eq!(offsets, vec![0, SITE, 0, -SITE]);
-        let (offsets, count) = column_offsets(&[920, 920 + 2 * SITE], PITCH, SITE);
+        let (offsets, count) = column_offsets(&[920, 920 + 2 * SITE], PITCH);
+        assert_eq!(count, 1);
+        assert_eq!(offsets[1], 2 * SITE);
+        assert_eq!(column_offsets(&[], PITCH), (vec![], 0));
+    }
+
+    #[test]
+    fn a_column_may_straddle_its_place() {
+        let (offsets, count) = column_offsets(&[0, PITCH - SITE, PITCH + SITE], PITCH);
         assert_eq!(count, 2);
-        assert_eq!(offsets[1], 2 * SITE - PITCH);
-        assert_eq!(column_offsets(&[], PITCH, SITE), (vec![], 0));
+        assert_eq!(offsets, vec![0, -SITE, SITE]);
+        let (offsets, count) = column_offsets(&[0, PITCH + SITE, PITCH - SITE], PITCH);
+        assert_eq!(count, 2);
+        assert_eq!(offsets, vec![0, SITE, -SITE]);
     }
 
     #[test]
     fn a_missing_column_costs_a_pitch() {
-        let (offsets, count) = column_offsets(&[0, PITCH, 3 * PITCH], PITCH, SITE);
+        let (offsets, count) = column_offsets(&[0, PITCH, 3 * PITCH], PITCH);
         assert_eq!(count, 3);
         assert_eq!(offsets, vec![0, 0, PITCH]);
     }
@@ -508,8 +519,8 @@ mod tests {
 
     #[test]
     fn worst_column_in_either_order() {
-        let first = column_offsets(&[0, PITCH + 2 * SITE, 2 * PITCH + SITE], PITCH, SITE).0;
-        let last = column_offsets(&[0, PITCH + SITE, 2 * PITCH + 2 * SITE], PITCH, SITE).0;
+        let first = column_offsets(&[0, PITCH + 2 * SITE, 2 * PITCH + SITE], PITCH).0;
+        let last = column_offsets(&[0, PITCH + SITE, 2 * PITCH + 2 * SITE], PITCH).0;
         assert_eq!(worst(&first), Some(1));
         assert_eq!(worst(&last), Some(2));
         assert_eq!(first[1], 2 * SITE);

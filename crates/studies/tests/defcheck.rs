@@ -78,6 +78,13 @@ fn a_column_one_site_off_passes() {
 }
 
 #[test]
+fn a_column_one_site_to_either_side_passes() {
+    let report = case("column_straddles.def");
+    assert!(report.passed(), "{report}");
+    assert!(figures(&report, "columns", "FOOTER_8").starts_with("6 in 3 columns at 20 sites, worst offset +1.00 sites at foot1"));
+}
+
+#[test]
 fn a_column_two_sites_off_fails() {
     let report = case("column_two_sites.def");
     assert_eq!(failed(&report), vec![("columns", "FOOTER_8")]);
