@@ -973,8 +973,9 @@ a message, so the footer column ends before site 30 and the SCP column starts
 after it. The taps lie at sites 30, 60 and 90 of rows 0 and 3, site 60 of row
 1, and sites 30 and 90 of row 2. Rows 0 and 1 share an n-well, as do rows 2
 and 3, so every point of the core lies within 14.03 um in x of a tap in its
-own well. No check of the project measures the latch-up distance. The cell counts of the routed block are listed in the following
-table.
+own well. No check of the project measures the latch-up distance.
+
+The cell counts of the routed block are listed in the following table.
 
 ========  =====
 cell      count
@@ -1239,9 +1240,9 @@ nominal run, took 28 s on two cores.
 
 ``signoff/pending`` lists every check, specification row, cell, study and
 release item that is not yet met, each with its reason, and ``make check``
-prints it. In the sign-off run of section 4 the routed check stays open
-because no routed block exists yet, and the specification rows of the cells
-that are not drawn yet stay open, so the verdict of that run is SIGNOFF OPEN.
+prints it. In the sign-off run of ``make check`` the routed check passes on
+regfile4 (section 6.3), and the specification rows of the cells and the block
+benches that are not built yet stay open, so the verdict is SIGNOFF OPEN.
 
 RDFF_1 is about 1.6 times as slow as sky130_fd_sc_hd__dfxtp_1 at tt
 (section 4.3). The schematic alone is as fast as the kit's cell, so most of
