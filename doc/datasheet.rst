@@ -1165,19 +1165,19 @@ holdp     HOLDP X   no HOLDP in the block yet
 
 CI must end within 60 minutes on a two-core machine. The whole of ``.ci/run``
 on a fresh clone, with the crates fetched and the packages installed, took
-699 s on two cores (``taskset -c 0,1``) with RDFF_1 in the library. The
-characterisation times come from that run, where one ngspice process a corner
-runs the cells in turn on one core each, and are listed in the following
-table.
+815 s on two cores (``taskset -c 0,1``) with the routed register file in
+``make check``. The characterisation times come from that run, where one
+ngspice process a corner runs the cells in turn on one core each, and are
+listed in the following table.
 
 ========  ========  ========
 cell      tt (s)    ss (s)
 ========  ========  ========
-ISOLAT_2  69        68
-RDFF_1    225       220
-INV_4     10        11
-FOOTER_8  10        8
-SCP_4     8         9
+ISOLAT_2  56        61
+RDFF_1    211       226
+INV_4     8         11
+FOOTER_8  6         7
+SCP_4     6         6
 ========  ========  ========
 
 The sign-off run of the same CI run took its checks in the times of the
@@ -1186,13 +1186,14 @@ following table. The checks run side by side, so the times overlap.
 =========  ========
 check      time (s)
 =========  ========
-drc        13
+drc        24
 abutment   18
-lvs        8
-arcs       69
-logic      75
-spec       96
-faults     42
+lvs        7
+routed     21
+arcs       74
+logic      82
+spec       153
+faults     56
 =========  ========
 
 The faults check applies ``tests/faults/rdff_slave_on_vssv.patch`` to a copy,
