@@ -6,16 +6,9 @@
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+name_width=44
+source "$root/tests/harness.sh"
 benches="$root/benches"
-
-passed=0
-failed=0
-
-abort() {
-    echo "error: $1" >&2
-    echo "0 passed, 1 failed"
-    exit 1
-}
 
 command -v ngspice >/dev/null || abort "ngspice is not on PATH"
 
@@ -77,16 +70,8 @@ value() {
     sed -n "s/^$1 = \\([-0-9.e+]*\\)\$/\\1/p" "$work/out" | head -1
 }
 
-record() {
-    local name=$1 ok=$2 detail=$3
-    if [ "$ok" -eq 0 ]; then
-        printf 'PASS  %-44s %s\n' "$name" "$detail"
-        passed=$((passed + 1))
-    else
-        printf 'FAIL  %-44s %s\n' "$name" "$detail"
-        sed 's/^/      | /' "$work/out" | tail -8
-        failed=$((failed + 1))
-    fi
+failure_log() {
+    tail -8 "$work/out"
 }
 
 # A case that must give a number equal to the wanted one and not void the run.
@@ -183,5 +168,4 @@ expect_void "4j one level missing" \
 
 # ---- result --------------------------------------------------------------------
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

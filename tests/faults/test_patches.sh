@@ -10,15 +10,7 @@
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-
-passed=0
-failed=0
-
-abort() {
-    echo "error: $1" >&2
-    echo "0 passed, 1 failed"
-    exit 1
-}
+source "$root/tests/harness.sh"
 
 # ---- tools ---------------------------------------------------------------------
 
@@ -60,5 +52,4 @@ done
 
 # ---- result --------------------------------------------------------------------
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

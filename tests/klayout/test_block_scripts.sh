@@ -6,18 +6,10 @@
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$root/tests/harness.sh"
 cases="$root/tests/cases"
 stream_script="$root/scripts/klayout/def_to_gds.py"
 plot_script="$root/scripts/klayout/plot_block.py"
-
-passed=0
-failed=0
-
-abort() {
-    echo "error: $1" >&2
-    echo "0 passed, 1 failed"
-    exit 1
-}
 
 # ---- tools ---------------------------------------------------------------------
 
@@ -55,16 +47,8 @@ plot() {
     status=$?
 }
 
-record() {
-    local name=$1 ok=$2 detail=$3
-    if [ "$ok" -eq 0 ]; then
-        printf 'PASS  %-40s %s\n' "$name" "$detail"
-        passed=$((passed + 1))
-    else
-        printf 'FAIL  %-40s %s\n' "$name" "$detail"
-        grep -E '^(def_to_gds|plot_block|check):' "$work/log" | sed 's/^/      | /'
-        failed=$((failed + 1))
-    fi
+failure_log() {
+    grep -E '^(def_to_gds|plot_block|check):' "$work/log"
 }
 
 left() {
@@ -196,5 +180,4 @@ expect_fail "7 plot of a top the GDS lacks" 'stream_pair\.gds has no cell other_
 
 # ---- result --------------------------------------------------------------------
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

@@ -6,19 +6,11 @@
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$root/tests/harness.sh"
 cases="$root/tests/cases"
 script="$root/scripts/openroad/block_timing.tcl"
 liberty="$root/lib/escrow_latch__tt_025C_1v80.lib"
 hand_script="$root/tests/openroad/hand_slack.py"
-
-passed=0
-failed=0
-
-abort() {
-    echo "error: $1" >&2
-    echo "0 passed, 1 failed"
-    exit 1
-}
 
 # ---- tools ---------------------------------------------------------------------
 
@@ -47,16 +39,8 @@ run() {
     status=$?
 }
 
-record() {
-    local name=$1 ok=$2 detail=$3
-    if [ "$ok" -eq 0 ]; then
-        printf 'PASS  %-40s %s\n' "$name" "$detail"
-        passed=$((passed + 1))
-    else
-        printf 'FAIL  %-40s %s\n' "$name" "$detail"
-        grep -E '^(timing|hand_slack):' "$work/log" | sed 's/^/      | /'
-        failed=$((failed + 1))
-    fi
+failure_log() {
+    grep -E '^(timing|hand_slack):' "$work/log"
 }
 
 # The slack of one check from the report.
@@ -234,5 +218,4 @@ expect_hand_fail "15 hand check without the INV_4 A cap" "$(basename "$liberty")
 
 # ---- result --------------------------------------------------------------------
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

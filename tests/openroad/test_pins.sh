@@ -6,16 +6,8 @@
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$root/tests/harness.sh"
 cases="$root/tests/cases"
-
-passed=0
-failed=0
-
-abort() {
-    echo "error: $1" >&2
-    echo "0 passed, 1 failed"
-    exit 1
-}
 
 # ---- tools ---------------------------------------------------------------------
 
@@ -40,16 +32,8 @@ run() {
     status=$?
 }
 
-record() {
-    local name=$1 ok=$2 detail=$3
-    if [ "$ok" -eq 0 ]; then
-        printf 'PASS  %-40s %s\n' "$name" "$detail"
-        passed=$((passed + 1))
-    else
-        printf 'FAIL  %-40s %s\n' "$name" "$detail"
-        grep '^pins:' "$work/log" | sed 's/^/      | /'
-        failed=$((failed + 1))
-    fi
+failure_log() {
+    grep '^pins:' "$work/log"
 }
 
 # A failing case must name its cause and leave no counts behind.
@@ -100,5 +84,4 @@ expect_fail "8 cell LEF without its site" 'INV_4 is not on escrow_latch_site'
 
 # ---- result --------------------------------------------------------------------
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

@@ -6,16 +6,9 @@
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+name_width=34
+source "$root/tests/harness.sh"
 xor="$root/scripts/klayout/xor.py"
-
-passed=0
-failed=0
-
-abort() {
-    echo "error: $1" >&2
-    echo "0 passed, 1 failed"
-    exit 1
-}
 
 # ---- tools ---------------------------------------------------------------------
 
@@ -51,27 +44,22 @@ for (layer, datatype), rectangles in boxes.items():
         top.shapes(index).insert(db.Box(*rectangle))
 base.write(os.path.join(work, "base.gds"))
 
-
 def variant(name, change):
     layout = db.Layout()
     layout.read(os.path.join(work, "base.gds"))
     change(layout, layout.cell("sample"))
     layout.write(os.path.join(work, name))
 
-
 def move(layout, cell):
     shapes = cell.shapes(layout.layer(68, 20))
     first = next(iter(shapes.each()))
     shapes.transform(first, db.Trans(5, 0))
 
-
 def drop(layout, cell):
     cell.shapes(layout.layer(66, 44)).clear()
 
-
 def add(layout, cell):
     cell.shapes(layout.layer(69, 20)).insert(db.Box(0, 0, 480, 1370))
-
 
 # Same flattened geometry with a subcell, a split box and texts.
 def restructure(layout, cell):
@@ -93,11 +81,9 @@ def restructure(layout, cell):
     shapes.insert(db.Text("Q", db.Trans(100, 100)))
     cell.shapes(layout.layer(68, 5)).insert(db.Text("Q", db.Trans(100, 100)))
 
-
 def rescale(layout, cell):
     layout.dbu = 0.0005
     layout.transform(db.ICplxTrans(2.0))
-
 
 variant("copy_moved.gds", move)
 variant("copy_dropped.gds", drop)
@@ -111,16 +97,8 @@ echo "this is not a layout" > "$work/garbled.gds"
 
 # ---- helpers -------------------------------------------------------------------
 
-record() {
-    local name=$1 ok=$2 detail=$3
-    if [ "$ok" -eq 0 ]; then
-        printf 'PASS  %-34s %s\n' "$name" "$detail"
-        passed=$((passed + 1))
-    else
-        printf 'FAIL  %-34s %s\n' "$name" "$detail"
-        sed 's/^/      | /' "$work/out"
-        failed=$((failed + 1))
-    fi
+failure_log() {
+    cat "$work/out"
 }
 
 run() {
@@ -182,5 +160,4 @@ record "12 summary mode" $? "exit $status, want 1 with two lines"
 
 # ---- result --------------------------------------------------------------------
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish
