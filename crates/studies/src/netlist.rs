@@ -37,34 +37,52 @@ pub fn logical_lines(text: &str) -> Vec<(usize, String)> {
     lines
 }
 
-// A flat netlist as signoff extract writes it: MOS subcircuit calls and
-// capacitors, and resistors with "rc".
-pub fn parse(text: &str, file: &str, cell: &str) -> Result<Subckt> {
-    let lines = logical_lines(text);
-    let start = lines
+// One .subckt of a flat netlist: the index of its header among the logical
+// lines, its ports, and the indexes of its element lines up to .ends.
+pub struct Body {
+    pub header: usize,
+    pub ports: Vec<String>,
+    pub elements: Vec<usize>,
+}
+
+pub fn subckt_body(lines: &[(usize, String)], file: &str, cell: &str) -> Result<Body> {
+    let header = lines
         .iter()
         .position(|(_, l)| {
             let words: Vec<&str> = l.split_whitespace().collect();
-            words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell
+            words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(cell)
         })
         .ok_or_else(|| refusal(file, 0, "netlist", format!("no .subckt {cell}")))?;
-    let ports: Vec<String> = lines[start].1.split_whitespace().skip(2).take_while(|w| !w.contains('=')).map(String::from).collect();
-    if ports.is_empty() {
-        return refuse(file, lines[start].0, "netlist", format!("{cell} has no ports"));
-    }
+    let ports = lines[header].1.split_whitespace().skip(2).take_while(|w| !w.contains('=')).map(String::from).collect();
 
-    let mut nets: Vec<String> = Vec::new();
-    let mut closed = false;
-    for (number, line) in &lines[start + 1..] {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = words.first() else { continue };
+    let mut elements = Vec::new();
+    for (index, (_, line)) in lines.iter().enumerate().skip(header + 1) {
+        let Some(first) = line.split_whitespace().next() else { continue };
         if first.starts_with('*') {
             continue;
         }
         if first.eq_ignore_ascii_case(".ends") {
-            closed = true;
-            break;
+            return Ok(Body { header, ports, elements });
         }
+        elements.push(index);
+    }
+    refuse(file, lines[header].0, "netlist", format!(".subckt {cell} has no .ends"))
+}
+
+// A flat netlist as signoff extract writes it: MOS subcircuit calls and
+// capacitors, and resistors with "rc".
+pub fn parse(text: &str, file: &str, cell: &str) -> Result<Subckt> {
+    let lines = logical_lines(text);
+    let Body { header, ports, elements } = subckt_body(&lines, file, cell)?;
+    if ports.is_empty() {
+        return refuse(file, lines[header].0, "netlist", format!("{cell} has no ports"));
+    }
+
+    let mut nets: Vec<String> = Vec::new();
+    for index in elements {
+        let (number, line) = &lines[index];
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let first = words[0];
         let nodes: Vec<&str> = match first.chars().next().map(|c| c.to_ascii_lowercase()) {
             Some('x') => {
                 let before: Vec<&str> = words[1..].iter().copied().take_while(|w| !w.contains('=')).collect();
@@ -85,9 +103,6 @@ pub fn parse(text: &str, file: &str, cell: &str) -> Result<Subckt> {
                 nets.push(node.to_string());
             }
         }
-    }
-    if !closed {
-        return refuse(file, lines[start].0, "netlist", format!(".subckt {cell} has no .ends"));
     }
     Ok(Subckt { name: cell.to_string(), file: file.to_string(), ports, nets })
 }

@@ -31,28 +31,13 @@ pub struct Cell {
 
 pub fn parse(text: &str, file: &str, cell: &str) -> Result<Cell> {
     let numbered = crate::netlist::logical_lines(text);
+    let body = crate::netlist::subckt_body(&numbered, file, cell)?;
     let lines: Vec<String> = numbered.iter().map(|(_, l)| l.clone()).collect();
-    let header = lines
-        .iter()
-        .position(|l| {
-            let words: Vec<&str> = l.split_whitespace().collect();
-            words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(cell)
-        })
-        .ok_or_else(|| refusal(file, 0, "netlist", format!("no .subckt {cell}")))?;
-    let ports: Vec<String> = lines[header].split_whitespace().skip(2).take_while(|w| !w.contains('=')).map(String::from).collect();
 
     let mut devices = Vec::new();
-    let mut closed = false;
-    for (index, line) in lines.iter().enumerate().skip(header + 1) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = words.first() else { continue };
-        if first.starts_with('*') {
-            continue;
-        }
-        if first.eq_ignore_ascii_case(".ends") {
-            closed = true;
-            break;
-        }
+    for index in body.elements {
+        let words: Vec<&str> = lines[index].split_whitespace().collect();
+        let first = words[0];
         if !first.to_ascii_lowercase().starts_with('x') {
             continue;
         }
@@ -74,13 +59,10 @@ pub fn parse(text: &str, file: &str, cell: &str) -> Result<Cell> {
             line: index,
         });
     }
-    if !closed {
-        return refuse(file, numbered[header].0, "netlist", format!(".subckt {cell} has no .ends"));
-    }
     if devices.is_empty() {
-        return refuse(file, numbered[header].0, "netlist", format!("{cell} has no MOS device"));
+        return refuse(file, numbered[body.header].0, "netlist", format!("{cell} has no MOS device"));
     }
-    Ok(Cell { name: cell.to_string(), file: file.to_string(), ports, devices, lines, header })
+    Ok(Cell { name: cell.to_string(), file: file.to_string(), ports: body.ports, devices, lines, header: body.header })
 }
 
 pub fn read(path: &Path, cell: &str) -> Result<Cell> {
