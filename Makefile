@@ -160,6 +160,7 @@ defcheck: block
 test: cells
 	$(CARGO) test --release --locked
 	bash tests/xor/test_xor.sh
+	bash tests/openroad/test_facts.sh
 	bash tests/openroad/test_pins.sh
 	bash tests/openroad/test_block_timing.sh
 	bash tests/klayout/test_block_scripts.sh

@@ -17,16 +17,18 @@ set core_h [expr {$block_rows * $site_height}]
 
 # The bodies join their rails: VPB to VPWR and VNB to VGND. The supplies are
 # joined here so that pin placement leaves their ports to the power grid.
-add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -pin_pattern {^VPB$}
-add_global_connection -net VSSV -pin_pattern {^VSSV$} -ground
-add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -pin_pattern {^VNB$}
+foreach net_name [fact supplies] {
+    set type [expr {$net_name eq "VPWR" ? "-power" : "-ground"}]
+    add_global_connection -net $net_name -pin_pattern "^$net_name\$" $type
+}
+foreach body {VPB VNB} {
+    add_global_connection -net [fact bodies.$body] -pin_pattern "^$body\$"
+}
 global_connect
 
 # The block's supply ports take their net's type. The power grid gives them
 # their met5 pins.
-foreach net_name {VPWR VSSV VGND} {
+foreach net_name [fact supplies] {
     set net [[ord::get_db_block] findNet $net_name]
     if {$net eq "NULL"} {
         fail "the netlist has no net $net_name"
@@ -74,5 +76,5 @@ note "placed [llength $fixed_cells] power cells, footer columns at sites $footer
 
 # ---- taps -------------------------------------------------------------------------
 
-tapcell -distance 14 -tapcell_master $tap_master
+tapcell -distance [fact taps.tap_distance_um] -tapcell_master $tap_master
 global_connect

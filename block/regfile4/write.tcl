@@ -4,12 +4,12 @@
 
 # ---- supplies -----------------------------------------------------------------------
 
-foreach net {VPWR VSSV VGND} {
+foreach net [fact supplies] {
     if {[catch {check_power_grid -net $net} message]} {
         fail "$net is not one connected piece ($message)"
     }
 }
-note "VPWR, VSSV and VGND are each one connected piece"
+note "[join [fact supplies] {, }] are each one connected piece"
 
 # ---- counts -------------------------------------------------------------------------
 

@@ -9,19 +9,19 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import facts  # noqa: E402
+
 
 class InputError(Exception):
     pass
 
 
-def kit_file(relative):
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise InputError("PDK_ROOT is not set")
-    path = os.path.join(root, "sky130A", relative)
-    if not os.path.isfile(path):
-        raise InputError(f"missing kit file {path}")
-    return path
+def kit_file(key):
+    try:
+        return facts.kit_file(key)
+    except facts.FactsError as error:
+        raise InputError(str(error)) from error
 
 
 def cell_layouts(gds_dir, names):
@@ -72,8 +72,8 @@ def stream(def_path, lef_dir, gds_dir, top, out):
     if not os.path.isfile(def_path):
         raise InputError(f"missing DEF {def_path}")
     check_complete(def_path)
-    tech_lef = kit_file("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
-    layer_map = kit_file("libs.tech/klayout/tech/sky130A.map")
+    tech_lef = kit_file("tech_lef")
+    layer_map = kit_file("layer_map")
     # The reader takes relative LEF paths from the DEF's folder.
     lef_files = sorted(os.path.abspath(path) for path in glob.glob(os.path.join(lef_dir, "*.lef")))
     if not lef_files:

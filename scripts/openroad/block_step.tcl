@@ -11,7 +11,7 @@ set out_dir    [env_or OUT_DIR build/block/$block]
 set lef_dir    [env_or LEF_DIR lef]
 set site_name  escrow_latch_site
 set liberty    [env_or LIBERTY lib/escrow_latch__tt_025C_1v80.lib]
-set tech_lef   [file join [env_or PDK_ROOT ""] sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
+set tech_lef   [kit_file kit.tech_lef]
 
 # Steps in order, each reading the database of the one before.
 set steps {floorplan power place route write}

@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] common.tcl]
 set site_name escrow_latch_site
 set lef_dir   [env_or LEF_DIR lef]
 set out_dir   [env_or OUT_DIR build/pins]
-set tech_lef  [file join [env_or PDK_ROOT ""] sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
+set tech_lef  [kit_file kit.tech_lef]
 set report    [file join $out_dir access_points.txt]
 
 file mkdir $out_dir

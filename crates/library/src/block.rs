@@ -95,10 +95,6 @@ pub const ISOLATOR_INPUTS: [(&str, &str); 2] = [("ISOLAT_2", "A"), ("SRISO_2", "
 // Outputs driven from VPWR and VGND, which stay driven in standby.
 pub const VGND_OUTPUTS: [(&str, &str); 4] = [("ISOLAT_2", "X"), ("RDFF_1", "Q"), ("SRISO_2", "X"), ("RLAT4", "Q")];
 
-// Supply pins and the block net of each. The bodies join their rails.
-pub const SUPPLIES: [(&str, &str); 5] = [("VPWR", "VPWR"), ("VSSV", "VSSV"), ("VGND", "VGND"), ("VPB", "VPWR"), ("VNB", "VGND")];
-
-pub const SUPPLY_NETS: [&str; 3] = ["VPWR", "VSSV", "VGND"];
 
 // ---- netlist ------------------------------------------------------------------
 
@@ -192,9 +188,10 @@ impl Builder<'_> {
                 return Err(format!("{file}: {master} has no port {pin}, which the role {role} connects").into());
             }
         }
+        let supplies = crate::facts::facts().supply_pins();
         let mut pins = Vec::new();
         for port in &cell.ports {
-            let supply = SUPPLIES.iter().find(|(pin, _)| pin == port).map(|(_, net)| Some(Net::scalar(net)));
+            let supply = supplies.iter().find(|(pin, _)| pin == port).map(|(_, net)| Some(Net::scalar(net)));
             let signal = wiring.iter().find(|(pin, _, _)| pin == port).map(|(_, net, _)| net.clone());
             let net = supply.or(signal).ok_or_else(|| {
                 format!("{file}: {master} port {port} has no net in the role {role}")
@@ -403,7 +400,7 @@ pub fn verilog(netlist: &Netlist, generator: &str) -> String {
         .iter()
         .chain(&netlist.outputs)
         .map(|s| s.as_str())
-        .chain(SUPPLY_NETS)
+        .chain(crate::facts::facts().supplies.iter().map(|s| s.as_str()))
         .collect();
     writeln!(text, "module {} ({});", netlist.name, ports.join(", ")).ok();
     for name in &netlist.inputs {
@@ -412,7 +409,7 @@ pub fn verilog(netlist: &Netlist, generator: &str) -> String {
     for name in &netlist.outputs {
         declare(&mut text, "output", name, netlist.bits);
     }
-    for name in SUPPLY_NETS {
+    for name in &crate::facts::facts().supplies {
         declare(&mut text, "inout", name, netlist.bits);
     }
     if !netlist.wires.is_empty() {

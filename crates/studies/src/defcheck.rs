@@ -11,8 +11,6 @@ use library::block::{Columns, FOOTER, HOLD_HELPER, ISOLATOR_INPUTS, PUMP, VGND_O
 use crate::def::{self, Def, Net, Rect, Terminal, Via, Views};
 use crate::{refusal, refuse, Result};
 
-pub const SUPPLIES: [&str; 3] = ["VPWR", "VSSV", "VGND"];
-
 // Pieces of a split supply named in the report, beyond the first.
 const PIECES_SHOWN: usize = 4;
 
@@ -67,8 +65,7 @@ impl fmt::Display for Report {
 
 // The kit's technology LEF, for vias that the DEF names without defining.
 pub fn kit_tech_lef() -> Option<PathBuf> {
-    let root = std::env::var("PDK_ROOT").ok()?;
-    Some(Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"))
+    library::facts::facts().tech_lef()
 }
 
 pub fn run(path: &Path, pitches: &Pitches, views: &Views, tech: Option<&Path>) -> Result<Report> {
@@ -86,7 +83,7 @@ pub fn check(def: &Def, pitches: &Pitches, views: &Views, tech: Option<&Path>) -
         reach(&block, FOOTER)?,
     ];
     let mut vias = Vias { def, tech, kit: None };
-    for supply in SUPPLIES {
+    for supply in library::facts::facts().supplies.iter().map(|s| s.as_str()) {
         rules.push(pieces(def, supply, &mut vias)?);
     }
     rules.push(hold_helpers(&block)?);
