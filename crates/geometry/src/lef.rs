@@ -6,10 +6,13 @@ use std::path::Path as FilePath;
 
 use lef21::{
     LefCoreClassType, LefDbuPerMicron, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries,
-    LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort,
-    LefShape, LefSite, LefSiteClass, LefSymmetry, LefUnits,
+    LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinAntennaAttr, LefPinDirection, LefPinUse,
+    LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry, LefUnits,
 };
+use serde::de::value::{Error as ValueError, MapDeserializer};
+use serde::Deserialize;
 
+use crate::antenna::{joins, Areas, Nets};
 use crate::{GeometryError, Layer, Library, Rect, Result};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -93,14 +96,6 @@ pub fn site_library(site: &Site) -> LefLibrary {
     }
 }
 
-// Two shapes on one layer join when they overlap or share an edge. Corners
-// alone do not join.
-fn joins(a: &Rect, b: &Rect) -> bool {
-    let across = a.x1.min(b.x1) - a.x0.max(b.x0);
-    let along = a.y1.min(b.y1) - a.y0.max(b.y0);
-    across >= 0 && along >= 0 && (across > 0 || along > 0)
-}
-
 // Shapes of one routing layer split into pieces that join, each piece given
 // to the pin it touches. A piece with no pin is obstruction.
 struct Pieces {
@@ -163,6 +158,37 @@ fn pieces(name: &str, layer: Layer, pins: &[(&str, Rect)], drawn: &[Rect]) -> Re
     Ok(result)
 }
 
+// lef21 0.2.0 keeps the fields of an antenna attribute private and gives
+// no constructor, so each one is built through its serde form.
+fn antenna_attr(key: &str, nm2: i64) -> Result<LefPinAntennaAttr> {
+    let value = LefDecimal::new(nm2, 6).normalize().to_string();
+    let fields = [("key", key), ("val", value.as_str())];
+    LefPinAntennaAttr::deserialize(MapDeserializer::<_, ValueError>::new(fields.into_iter()))
+        .map_err(|error| GeometryError::Write(format!("{key} {value}: {error}")))
+}
+
+// An input must gate a device and an output must reach a source or drain.
+// Each area found is written, in um².
+fn antenna_attrs(name: &str, port: &Port, areas: Areas) -> Result<Vec<LefPinAntennaAttr>> {
+    let missing = match port.direction {
+        Direction::Input if areas.gate == 0 => Some("gates no device"),
+        Direction::Output if areas.diffusion == 0 => Some("reaches no source or drain"),
+        Direction::Inout if areas.gate == 0 && areas.diffusion == 0 => Some("reaches no device"),
+        _ => None,
+    };
+    if let Some(what) = missing {
+        return Err(GeometryError::Write(format!("{name}: signal pin {} {what}", port.name)));
+    }
+    let mut attrs = Vec::new();
+    if areas.gate > 0 {
+        attrs.push(antenna_attr("ANTENNAGATEAREA", areas.gate)?);
+    }
+    if areas.diffusion > 0 {
+        attrs.push(antenna_attr("ANTENNADIFFAREA", areas.diffusion)?);
+    }
+    Ok(attrs)
+}
+
 // Pins come from the cell's pin shapes. Drawn metal that joins a pin shape
 // on its own layer is part of that pin, and every other shape on a routing
 // layer goes under OBS, so the abstract covers all metal.
@@ -202,6 +228,7 @@ pub fn abstract_of(
     }
 
     // ---- pins ---------------------------------------------------------------
+    let mut nets = Nets::of(library, name)?;
     for port in ports {
         let shapes: Vec<_> = cell.pins.iter().filter(|pin| pin.net == port.name).collect();
         if shapes.is_empty() {
@@ -222,6 +249,14 @@ pub fn abstract_of(
             };
             layers.push(geometries(layer_name, &rects));
         }
+        let antenna_attrs = match port.usage {
+            Use::Signal => {
+                let drawn: Vec<(Layer, Rect)> =
+                    cell.pins.iter().filter(|pin| pin.net == port.name).map(|pin| (pin.layer, pin.rect)).collect();
+                antenna_attrs(name, port, nets.areas(&port.name, &drawn)?)?
+            }
+            Use::Power | Use::Ground => Vec::new(),
+        };
         lef.pins.push(LefPin {
             name: port.name.clone(),
             ports: vec![LefPort { class: None, layers }],
@@ -237,7 +272,7 @@ pub fn abstract_of(
             }),
             shape: None,
             antenna_model: None,
-            antenna_attrs: Vec::new(),
+            antenna_attrs,
             ..Default::default()
         });
     }

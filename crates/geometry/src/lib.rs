@@ -2,6 +2,7 @@
 // lib.rs : geometry core for the escrow-latch cells
 // -----------------------------------------------------------------------------
 
+pub mod antenna;
 pub mod cell;
 pub mod gds;
 pub mod layers;

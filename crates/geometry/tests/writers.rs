@@ -19,6 +19,10 @@ fn sample() -> Library {
     top.rect(Layer::Met1, Rect::new(0, -240, 920, 240));
     top.path(Path::new(Layer::Li1, 170, &[(230, 500), (230, 2000), (690, 2000)]).unwrap());
     top.pin("A", Layer::Li1, Rect::new(145, 3000, 315, 3400));
+    // the gate that A drives
+    top.rect(Layer::Licon1, Rect::new(145, 3115, 315, 3285));
+    top.rect(Layer::Poly, Rect::new(65, 3035, 700, 3365));
+    top.rect(Layer::Diff, Rect::new(500, 2800, 650, 3600));
     top.pin("VSSV", Layer::Met1, Rect::new(0, -240, 920, 240));
     top.instance("child", 400, 100, Orientation::MX);
     let mut library = Library::new("sample");
@@ -147,6 +151,10 @@ fn wired() -> Library {
     // li1 column through the pin, and a stub that reaches the pin only through it
     cell.rect(Layer::Li1, Rect::new(145, 1000, 315, 4000));
     cell.rect(Layer::Li1, Rect::new(315, 3800, 700, 4000));
+    // the gate that A drives
+    cell.rect(Layer::Licon1, Rect::new(145, 2895, 315, 3065));
+    cell.rect(Layer::Poly, Rect::new(65, 2815, 900, 3145));
+    cell.rect(Layer::Diff, Rect::new(700, 2600, 850, 3400));
     // li1 meeting the stub at a corner only, and li1 of another net
     cell.rect(Layer::Li1, Rect::new(700, 4000, 900, 4300));
     cell.rect(Layer::Li1, Rect::new(1065, 1000, 1235, 2000));
