@@ -161,6 +161,7 @@ test: cells
 	$(CARGO) test --release --locked
 	bash tests/xor/test_xor.sh
 	bash tests/openroad/test_pins.sh
+	bash tests/openroad/test_block_antennas.sh
 	bash tests/openroad/test_block_timing.sh
 	bash tests/klayout/test_block_scripts.sh
 	bash tests/benches/test_bench_logic.sh

@@ -24,3 +24,56 @@ if {[file exists $drc_report] && [file size $drc_report] > 0} {
     fail "detailed routing left violations, listed in $drc_report"
 }
 note "detailed routing left no violation"
+
+# ---- antennas -----------------------------------------------------------------
+
+# check_antennas takes the ratios from the technology LEF and the gate and
+# diffusion areas from the cell LEF. A gate pin whose LEF states no gate area
+# is left out of its report without a message, so every input pin on a signal
+# net must appear there, or the check fails.
+set antenna_report [file join $out_dir antenna.rpt]
+file delete -force $antenna_report
+clean {} check_antennas -verbose -report_file $antenna_report
+if {![file isfile $antenna_report]} {
+    fail "check_antennas wrote no report $antenna_report"
+}
+set channel [open $antenna_report r]
+set checked_nets 0
+set checked_pins [dict create]
+foreach line [split [read $channel] "\n"] {
+    if {[regexp {^Net: (\S+)$} [string trimright $line] -> name]} {
+        incr checked_nets
+    } elseif {[regexp {^\s+Pin:\s+(\S+)} $line -> name]} {
+        dict set checked_pins $name 1
+    }
+}
+close $channel
+
+set unchecked {}
+set gate_pins 0
+foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] ne "SIGNAL"} {
+        continue
+    }
+    foreach iterm [$net getITerms] {
+        if {[[$iterm getMTerm] getIoType] ne "INPUT"} {
+            continue
+        }
+        incr gate_pins
+        set name [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+        if {![dict exists $checked_pins $name]} {
+            lappend unchecked "$name ([[[$iterm getInst] getMaster] getName])"
+        }
+    }
+}
+if {$gate_pins == 0} {
+    fail "the block has no input pin on a signal net, so check_antennas checked no gate"
+}
+if {[llength $unchecked] > 0} {
+    fail "check_antennas did not check [llength $unchecked] of $gate_pins input pins, first [lindex $unchecked 0]; its LEF may lack ANTENNAGATEAREA"
+}
+set violations [ant::antenna_violation_count]
+if {$violations > 0} {
+    fail "$violations nets break the antenna ratios of the technology LEF, listed in $antenna_report"
+}
+note "check_antennas checked $checked_nets nets and $gate_pins gate pins, no violation"
