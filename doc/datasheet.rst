@@ -924,6 +924,41 @@ RDFF_1    RET      5     5
 SCP_4     PULSE_B  3     3
 ========  =======  ====  ====
 
+Every signal pin states its antenna area in um2. An input carries
+ANTENNAGATEAREA, the poly over diffusion of every gate on its net, and an
+output carries ANTENNADIFFAREA, the source and drain diffusion on its net.
+Supply pins carry neither. The LEF writer traces each net through the
+flattened layout (poly, licon, li1, mcon, met1, via, met2, via2 and met3),
+with the diffusion split by poly into sources and drains, so the areas follow
+the drawn shapes rather than the schematic, whose wiring LVS compares with
+them. An input that gates no device or an output that reaches no source or
+drain stops the build. The areas that ``make cells`` wrote are listed in the
+following table.
+
+========  =======  =========  ===============  ====================
+cell      pin      direction  gate area (um2)  diffusion area (um2)
+========  =======  =========  ===============  ====================
+FOOTER_8  SLEEP_B  input      3.348
+INV_4     A        input      0.96
+INV_4     Y        output                      0.992
+ISOLAT_2  A        input      0.2475
+ISOLAT_2  FENCE    input      0.495
+ISOLAT_2  X        output                      0.5115
+RDFF_1    CLK      input      0.159
+RDFF_1    D        input      0.159
+RDFF_1    RET      input      0.189
+RDFF_1    Q        output                      0.4785
+SCP_4     PULSE_B  input      1.08
+========  =======  =========  ===============  ====================
+
+The test ``antenna`` of the library crate compares INV_4 A, RDFF_1 D and RET
+with the sums of W times L of their devices, and INV_4 Y and RDFF_1 Q with W
+times the drawn drain length. OpenROAD reads the areas as written. In the
+antenna report of ``make block`` (section 6.3), the mcon ratio of 0.18 on an
+RDFF_1 CLK pin is the 0.0289 um2 cut over 0.159 um2, and the side-area limit
+of 2791.4 on the nets that RDFF_1 Q drives is the technology LEF's table at
+0.4785 um2 of diffusion.
+
 6. Register file
 ================
 
@@ -1024,7 +1059,11 @@ reach VGND only through the tracks of the cells they abut. There is no clock
 tree. The clock has four RDFF_1 sinks and the library has no clock buffer yet,
 so CLK is routed as a plain net and timed as an ideal clock. Signals route on
 met1 to met4. Detailed routing (``-or_seed 1``, two threads) left no
-violation. KLayout streams the routed DEF with the cell GDS
+violation. In the route step of ``make block``, ``check_antennas`` checked
+29 nets and 52 gate pins against the technology LEF's ratios and found no
+violation, and the highest ratio was 111.9 against 400, on the met2 side area
+of D[3]. The step fails on a violation and on any input pin that the check's
+report leaves out. KLayout streams the routed DEF with the cell GDS
 (``scripts/klayout/def_to_gds.py``), taking each cell from its GDS and
 checking that it holds the shapes of that GDS.
 
