@@ -10,6 +10,7 @@ set scp_pitch_sites     60
 set footer_columns      {19 79}
 set scp_columns         {31 91}
 set tap_master          TAP
+set tap_sites           {{30 60 90} {60} {30 90} {30 60 90}}
 set filler_master       FILL_1
 
 # instance, master, row and first site

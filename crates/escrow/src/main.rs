@@ -9,7 +9,7 @@ use characterize::{corners, figures, flow, handcheck, liberty, logic, result, ve
 use geometry::{gds, lef, mag, Library};
 use library::{all_cells, block, cells, sweeps, template, LIBRARY};
 
-const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]\n       escrow characterize CELL --corner NAME [--netlist FILE] [--out DIR]\n       escrow liberty [--results DIR] [--out DIR]\n       escrow verilog [--results DIR] [--out DIR]\n       escrow compare CELL [--liberty FILE] [--kit-liberty FILE] [--netlists DIR] [--limits FILE] [--out DIR]\n       escrow margin CELL [--stimulus FILE]\n       escrow butterfly CELL [--netlist FILE] [--corner NAME] [--seed N] [--draws N] [--out DIR]\n       escrow butterfly CELL --header FILE --netlist FILE [--draws N] [--out DIR]\n       escrow block NAME [--description FILE] [--out DIR]\n       escrow defcheck DEF --block TOML [--lef DIR] [--tech FILE]\n       escrow --help";
+const USAGE: &str = "usage: escrow build [--out DIR]\n       escrow sweep NAME [--cases DIR] [--out DIR]\n       escrow handcheck [--values FILE] [--out DIR]\n       escrow characterize CELL --corner NAME [--netlist FILE] [--out DIR]\n       escrow liberty [--results DIR] [--out DIR]\n       escrow verilog [--results DIR] [--out DIR]\n       escrow compare CELL [--liberty FILE] [--kit-liberty FILE] [--netlists DIR] [--limits FILE] [--out DIR]\n       escrow margin CELL [--stimulus FILE]\n       escrow butterfly CELL [--netlist FILE] [--corner NAME] [--seed N] [--draws N] [--out DIR]\n       escrow butterfly CELL --header FILE --netlist FILE [--draws N] [--out DIR]\n       escrow block NAME [--description FILE] [--out DIR]\n       escrow cellfacts [--out FILE]\n       escrow --help";
 
 const LIMITS: &str = "signoff/escrow_latch.limits.toml";
 
@@ -396,19 +396,18 @@ fn write_block(name: &str, description: &Path, out: &Path) -> Result<()> {
     Ok(())
 }
 
-// ---- block DEF check ---------------------------------------------------------
+// ---- facts for the block check ---------------------------------------------------
 
-// The technology LEF is read only for a via that the DEF does not define.
-fn def_check(def: &str, pairs: &[(String, String)]) -> Result<bool> {
-    use studies::defcheck;
-    let value = |key: &str| pairs.iter().find(|(k, _)| k == key).map(|(_, v)| PathBuf::from(v));
-    let block = value("--block").ok_or("defcheck needs --block")?;
-    let description = library::block::read(&block)?;
-    let views = studies::def::Views::read_folder(&value("--lef").unwrap_or_else(|| PathBuf::from("lef")))?;
-    let tech = value("--tech").or_else(defcheck::kit_tech_lef);
-    let report = defcheck::run(Path::new(def), &(&description.columns).into(), &views, tech.as_deref())?;
-    print!("{report}");
-    Ok(report.passed())
+fn write_cellfacts(out: &Path) -> Result<()> {
+    let facts = library::cellfacts::facts(&all_cells()?)?;
+    if let Some(parent) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).map_err(named(parent))?;
+    }
+    let part = out.with_extension("part");
+    std::fs::write(&part, library::cellfacts::table(&facts, "escrow cellfacts")).map_err(named(&part))?;
+    std::fs::rename(&part, out).map_err(named(out))?;
+    println!("cellfacts: {} lines in {}", facts.len(), out.display());
+    Ok(())
 }
 
 // ---- command line -------------------------------------------------------------
@@ -456,10 +455,10 @@ fn main() -> ExitCode {
         "margin" => &["--stimulus"],
         "butterfly" => &["--netlist", "--corner", "--header", "--seed", "--draws", "--out"],
         "block" => &["--description", "--out"],
-        "defcheck" => &["--block", "--lef", "--tech"],
+        "cellfacts" => &["--out"],
         _ => return usage_error(&format!("unknown command '{command}'")),
     };
-    let named = matches!(command, "sweep" | "characterize" | "compare" | "margin" | "butterfly" | "block" | "defcheck");
+    let named = matches!(command, "sweep" | "characterize" | "compare" | "margin" | "butterfly" | "block");
     let (name, rest) = match rest.split_first() {
         Some((name, tail)) if named && !name.starts_with("--") => (name.clone(), tail),
         _ if named => return usage_error(&format!("{command} needs a name")),
@@ -508,7 +507,7 @@ fn main() -> ExitCode {
             let description = get("--description", &format!("{folder}/{name}.toml"));
             write_block(&name, &description, &get("--out", &folder)).map(|_| true)
         }
-        "defcheck" => def_check(&name, &pairs),
+        "cellfacts" => write_cellfacts(&get("--out", "build/block/cellfacts.tsv")).map(|_| true),
         "handcheck" => hand_checks(
             &get("--values", "build/signoff/escrow_latch/spec/values.csv"),
             &get("--out", "build/handcheck"),

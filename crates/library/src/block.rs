@@ -161,6 +161,8 @@ pub struct Netlist {
     pub floorplan: Floorplan,
     pub columns: Columns,
     pub tap: String,
+    // First sites of the taps that tapcell places in each row, from the bottom
+    pub tap_sites: Vec<Vec<u32>>,
     pub filler: String,
     // Places whose cell is not drawn yet, as a sentence each.
     pub waiting: Vec<String>,
@@ -209,6 +211,34 @@ impl Builder<'_> {
 // Column starts from the first site at the pitch, each whole in the row.
 pub fn column_sites(first: u32, pitch: u32, width: u32, row_sites: u32) -> Vec<u32> {
     (0..).map(|k| first + k * pitch).take_while(|site| site + width <= row_sites).collect()
+}
+
+// Tap sites of each row as tapcell places them: the first and last rows take
+// a tap every distance, and the rows between take one every two distances,
+// starting one distance in on even rows and two on odd rows. Each x is
+// floored to a site and the next one counted from there.
+pub fn tap_sites(rows: u32, row_sites: u32, tap_width: u32, site_nm: i64, distance_nm: i64) -> Vec<Vec<u32>> {
+    let row_end = i64::from(row_sites) * site_nm;
+    (0..rows)
+        .map(|row| {
+            let edge = row == 0 || row + 1 == rows;
+            let (offset, pitch) = match (edge, row % 2) {
+                (true, _) => (distance_nm, distance_nm),
+                (false, 0) => (distance_nm, 2 * distance_nm),
+                (false, _) => (2 * distance_nm, 2 * distance_nm),
+            };
+            let mut sites = Vec::new();
+            let mut x = offset;
+            while x < row_end {
+                let site = x.div_euclid(site_nm);
+                if site + i64::from(tap_width) <= i64::from(row_sites) {
+                    sites.push(site as u32);
+                }
+                x = site * site_nm + pitch;
+            }
+            sites
+        })
+        .collect()
 }
 
 pub fn netlist(description: &Description, drawn: &[Drawn], file: &str) -> Result<Netlist> {
@@ -327,6 +357,23 @@ pub fn netlist(description: &Description, drawn: &[Drawn], file: &str) -> Result
             }
         }
     }
+
+    // tapcell drops a tap that would overlap a power cell and says nothing
+    let distance_nm = (crate::facts::facts().taps.tap_distance_um * 1000.0).round() as i64;
+    let taps = tap_sites(floorplan.rows, floorplan.row_sites, width(&cells.tap), crate::template::SITE_WIDTH, distance_nm);
+    for (kind, master, sites) in [("footer", &cells.footer, &footer_columns), ("SCP", &cells.pump, &scp_columns)] {
+        for column in sites.iter() {
+            for (row, row_taps) in taps.iter().enumerate() {
+                if let Some(tap) = row_taps.iter().find(|t| **t + width(&cells.tap) > *column && **t < column + width(master)) {
+                    return Err(format!(
+                        "{file}: rule taps: the {kind} column at site {column} covers the tap site {tap} of row {row}, which tapcell would drop"
+                    )
+                    .into());
+                }
+            }
+        }
+    }
+
     let mut fixed = Vec::new();
     let kinds = [
         ("footer", &cells.footer, &footer_columns, ("SLEEP_B", "SLEEP_B")),
@@ -367,6 +414,7 @@ pub fn netlist(description: &Description, drawn: &[Drawn], file: &str) -> Result
         floorplan: floorplan.clone(),
         columns: columns.clone(),
         tap: cells.tap.clone(),
+        tap_sites: taps,
         filler: cells.filler.clone(),
         waiting,
     })
@@ -458,6 +506,7 @@ pub fn placement_tcl(netlist: &Netlist, generator: &str) -> String {
         ("footer_columns", format!("{{{}}}", list(&netlist.footer_columns))),
         ("scp_columns", format!("{{{}}}", list(&netlist.scp_columns))),
         ("tap_master", netlist.tap.clone()),
+        ("tap_sites", format!("{{{}}}", netlist.tap_sites.iter().map(|row| format!("{{{}}}", list(row))).collect::<Vec<_>>().join(" "))),
         ("filler_master", netlist.filler.clone()),
     ];
     for (name, value) in values {
@@ -656,6 +705,37 @@ mod tests {
         assert!(netlist(&description, &drawn(), "x.toml").is_err());
     }
 
+    // regfile4's floorplan, probed with tapcell -distance 14: nine taps
+    #[test]
+    fn tap_sites_follow_tapcell() {
+        assert_eq!(tap_sites(4, 120, 1, 460, 14000), vec![vec![30, 60, 90], vec![60], vec![30, 90], vec![30, 60, 90]]);
+        assert_eq!(
+            tap_sites(5, 150, 1, 460, 14000),
+            vec![vec![30, 60, 90, 120], vec![60, 120], vec![30, 90], vec![60, 120], vec![30, 60, 90, 120]]
+        );
+        assert_eq!(tap_sites(1, 40, 1, 460, 14000), vec![vec![30]]);
+    }
+
+    #[test]
+    fn a_column_on_a_tap_site_fails_and_one_site_clear_passes() {
+        // footer 18 to 28 leaves site 29 free before the tap at 30; footer 20 covers it
+        let mut description = parse(FULL, "x.toml").unwrap();
+        let floorplan = description.floorplan.as_mut().unwrap();
+        floorplan.footer_first_site = 18;
+        floorplan.scp_first_site = 31;
+        let placed = netlist(&description, &drawn(), "x.toml").unwrap();
+        assert_eq!(placed.tap_sites.iter().map(|r| r.len()).sum::<usize>(), 9);
+        description.floorplan.as_mut().unwrap().footer_first_site = 20;
+        let error = netlist(&description, &drawn(), "x.toml").unwrap_err().to_string();
+        assert!(error.contains("x.toml: rule taps: the footer column at site 20 covers the tap site 30 of row 0"), "{error}");
+        // SCP 24 to 30 touches the tap at 30 on its last site
+        let mut description = parse(FULL, "x.toml").unwrap();
+        description.floorplan.as_mut().unwrap().scp_first_site = 24;
+        assert!(netlist(&description, &drawn(), "x.toml").unwrap_err().to_string().contains("SCP column at site 24"));
+        description.floorplan.as_mut().unwrap().scp_first_site = 23;
+        assert!(netlist(&description, &drawn(), "x.toml").is_ok());
+    }
+
     #[test]
     fn writers_give_a_banner_the_buses_and_the_fixed_cells() {
         let description = parse(FULL, "x.toml").unwrap();
@@ -672,5 +752,6 @@ mod tests {
         assert!(tcl.contains("set footer_columns      {8 68}"));
         assert!(tcl.contains("{footer_3_1   FOOTER_8  3  68}"));
         assert_eq!(tcl.matches("SCP_4 ").count(), 8);
+        assert!(tcl.contains("set tap_sites           {{30 60 90} {60} {30 90} {30 60 90}}"), "{tcl}");
     }
 }

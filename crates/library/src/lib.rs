@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 
 pub mod block;
+pub mod cellfacts;
 pub mod facts;
 pub mod cells;
 pub mod logic;

@@ -4,8 +4,6 @@
 
 pub mod butterfly;
 pub mod compare;
-pub mod def;
-pub mod defcheck;
 pub mod leakage;
 pub mod liberty;
 pub mod margin;
