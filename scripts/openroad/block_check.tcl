@@ -180,28 +180,8 @@ if {$database ne ""} {
     foreach path [list [kit_file kit.tech_lef] $site_lef {*}$cell_lefs {*}$extra_lef] {
         read_quiet $path [list read_lef $path]
     }
-    set log [read_quiet $def_path [list read_def $def_path]]
-    set block [ord::get_db_block]
-    set nets [$block getNets]
-    set special [llength [lsearch -all [lmap net $nets {$net isSpecial}] 1]]
-    set held [dict create pins [llength [$block getBTerms]] components [llength [$block getInsts]] \
-                  "special nets" $special nets [expr {[llength $nets] - $special}]]
-    foreach {what pattern} {pins {Created (\d+) pins} components {Created (\d+) components}
-                            "special nets" {Created (\d+) special nets} nets {Created (\d+) nets}} {
-        if {![regexp $pattern $log -> entries]} {
-            if {$what eq "special nets" || $what eq "nets"} {
-                set entries 0
-            } else {
-                refuse $def_path names "the reader reported no count of $what"
-            }
-        }
-        if {$entries != [dict get $held $what]} {
-            refuse $def_path names "[string toupper $what] holds $entries entries and the database\
-                [dict get $held $what], so a name is given twice"
-        }
-    }
+    set def_log [read_quiet $def_path [list read_def $def_path]]
 }
-
 set block [ord::get_db_block]
 if {$block eq "NULL"} {
     refuse $source read "no block"
@@ -253,6 +233,43 @@ proc placed {inst} {
 set results {}
 proc result {rule subject pass figures} {
     lappend ::results [list $rule $subject [expr {$pass ? "pass" : "FAIL"}] $figures]
+}
+
+# ---- names ------------------------------------------------------------------------
+
+# The DEF reader merges a net, special net or pin that is given twice into
+# one and says nothing, so the entries that it reports are compared with
+# what the database holds. A database holds each name once.
+proc check_names {log} {
+    set nets [$::block getNets]
+    set special [llength [lsearch -all [lmap net $nets {$net isSpecial}] 1]]
+    set held [dict create pins [llength [$::block getBTerms]] components [llength [$::block getInsts]] \
+                  "special nets" $special nets [expr {[llength $nets] - $special}]]
+    set problems {}
+    set counts {}
+    foreach {what pattern} {pins {Created (\d+) pins} components {Created (\d+) components}
+                            "special nets" {Created (\d+) special nets} nets {Created (\d+) nets}} {
+        if {![regexp $pattern $log -> entries]} {
+            if {$what ne "special nets" && $what ne "nets"} {
+                refuse $::def_path names "the reader reported no count of $what"
+            }
+            set entries 0
+        }
+        lappend counts "$entries $what"
+        if {$entries != [dict get $held $what]} {
+            lappend problems "[string toupper $what] holds $entries entries and the database\
+                [dict get $held $what], so a name is given twice"
+        }
+    }
+    set figures "[join $counts {, }], each name once"
+    if {[llength $problems] > 0} {
+        set figures [join $problems {; }]
+    }
+    result names DEF [expr {[llength $problems] == 0}] $figures
+}
+
+if {$def_path ne ""} {
+    check_names $def_log
 }
 
 # ---- columns ----------------------------------------------------------------------
@@ -545,8 +562,9 @@ proc check_supply {net_name} {
         set lines [lsearch -all -inline -regexp [split $log "\n"] {\[(WARNING|ERROR|CRITICAL)}]
         lappend problems "check_power_grid: [join [lrange [concat $lines [expr {$failed ? [list $message] : {}}]] 0 2] { | }]"
     }
-    set figures [format "%d %s of %d wires and %d vias in %d %s, %s on %d of %d rows, %s" \
-        $pieces [expr {$pieces == 1 ? "piece" : "pieces"}] $wires $vias $entries \
+    set figures [format "%d %s of %d %s and %d %s in %d %s, %s on %d of %d rows, %s" \
+        $pieces [expr {$pieces == 1 ? "piece" : "pieces"}] $wires [expr {$wires == 1 ? "wire" : "wires"}] \
+        $vias [expr {$vias == 1 ? "via" : "vias"}] $entries \
         [expr {$entries == 1 ? "entry" : "entries"}] [expr {$edge ? "rail" : "track"}] $railed $::row_count $grid]
     if {[llength $problems] > 0} {
         append figures "; [join $problems {; }]"

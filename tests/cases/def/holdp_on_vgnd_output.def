@@ -6,36 +6,53 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN block ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 29440 16320 ) ;
-ROW ROW_0 escrow_latch_site 0 0 N DO 64 BY 1 STEP 460 0 ;
-ROW ROW_1 escrow_latch_site 0 5440 FS DO 64 BY 1 STEP 460 0 ;
-ROW ROW_2 escrow_latch_site 0 10880 N DO 64 BY 1 STEP 460 0 ;
-TRACKS X 230 DO 64 STEP 460 LAYER met2 ;
+DIEAREA ( 0 0 ) ( 36800 16320 ) ;
+ROW ROW_0 escrow_latch_site 0 0 N DO 80 BY 1 STEP 460 0 ;
+ROW ROW_1 escrow_latch_site 0 5440 FS DO 80 BY 1 STEP 460 0 ;
+ROW ROW_2 escrow_latch_site 0 10880 N DO 80 BY 1 STEP 460 0 ;
+TRACKS X 230 DO 80 STEP 460 LAYER met2 ;
 TRACKS Y 170 DO 48 STEP 340 LAYER met1 ;
-GCELLGRID X 0 DO 5 STEP 6900 ;
 VIAS 2 ;
     - via1_260 + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2  + CUTSPACING 170 170  + ENCLOSURE 85 55 85 85  ;
     - via1_480 + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2  + CUTSPACING 170 170  + ENCLOSURE 85 165 85 85  ;
 END VIAS
-COMPONENTS 16 ;
+COMPONENTS 34 ;
     - foot0 FOOTER_8 + FIXED ( 920 0 ) N ;
     - foot1 FOOTER_8 + FIXED ( 10120 0 ) N ;
     - foot2 FOOTER_8 + FIXED ( 19320 0 ) N ;
-    - foot3 FOOTER_8 + FIXED ( 920 10880 ) N ;
-    - foot4 FOOTER_8 + FIXED ( 10120 10880 ) N ;
-    - foot5 FOOTER_8 + FIXED ( 19320 10880 ) N ;
-    - hold0 HOLDP + PLACED ( 6440 10880 ) N ;
-    - inv0 INV_4 + PLACED ( 6440 0 ) N ;
-    - inv1 INV_4 + PLACED ( 6440 5440 ) FS ;
-    - iso0 ISOLAT_2 + PLACED ( 24380 0 ) N ;
-    - pump0 SCP_4 + FIXED ( 920 5440 ) FS ;
-    - pump1 SCP_4 + FIXED ( 10120 5440 ) FS ;
-    - pump2 SCP_4 + FIXED ( 19320 5440 ) FS ;
+    - foot3 FOOTER_8 + FIXED ( 920 5440 ) FS ;
+    - foot4 FOOTER_8 + FIXED ( 10120 5440 ) FS ;
+    - foot5 FOOTER_8 + FIXED ( 19320 5440 ) FS ;
+    - foot6 FOOTER_8 + FIXED ( 920 10880 ) N ;
+    - foot7 FOOTER_8 + FIXED ( 10120 10880 ) N ;
+    - foot8 FOOTER_8 + FIXED ( 19320 10880 ) N ;
+    - hold0 HOLDP + PLACED ( 28060 10880 ) N ;
+    - inv0 INV_4 + PLACED ( 28060 0 ) N ;
+    - inv1 INV_4 + PLACED ( 28060 5440 ) FS ;
+    - iso0 ISOLAT_2 + PLACED ( 30360 0 ) N ;
+    - pump0 SCP_4 + FIXED ( 5980 0 ) N ;
+    - pump1 SCP_4 + FIXED ( 15180 0 ) N ;
+    - pump2 SCP_4 + FIXED ( 24380 0 ) N ;
+    - pump3 SCP_4 + FIXED ( 5980 5440 ) FS ;
+    - pump4 SCP_4 + FIXED ( 15180 5440 ) FS ;
+    - pump5 SCP_4 + FIXED ( 24380 5440 ) FS ;
+    - pump6 SCP_4 + FIXED ( 5980 10880 ) N ;
+    - pump7 SCP_4 + FIXED ( 15180 10880 ) N ;
+    - pump8 SCP_4 + FIXED ( 24380 10880 ) N ;
     - tap0 TAP + SOURCE DIST + FIXED ( 0 0 ) N ;
-    - tap1 TAP + SOURCE DIST + FIXED ( 0 5440 ) FS ;
-    - tap2 TAP + SOURCE DIST + FIXED ( 0 10880 ) N ;
+    - tap1 TAP + SOURCE DIST + FIXED ( 9200 0 ) N ;
+    - tap10 TAP + SOURCE DIST + FIXED ( 18400 10880 ) N ;
+    - tap11 TAP + SOURCE DIST + FIXED ( 27600 10880 ) N ;
+    - tap2 TAP + SOURCE DIST + FIXED ( 18400 0 ) N ;
+    - tap3 TAP + SOURCE DIST + FIXED ( 27600 0 ) N ;
+    - tap4 TAP + SOURCE DIST + FIXED ( 0 5440 ) FS ;
+    - tap5 TAP + SOURCE DIST + FIXED ( 9200 5440 ) FS ;
+    - tap6 TAP + SOURCE DIST + FIXED ( 18400 5440 ) FS ;
+    - tap7 TAP + SOURCE DIST + FIXED ( 27600 5440 ) FS ;
+    - tap8 TAP + SOURCE DIST + FIXED ( 0 10880 ) N ;
+    - tap9 TAP + SOURCE DIST + FIXED ( 9200 10880 ) N ;
 END COMPONENTS
-PINS 7 ;
+PINS 10 ;
     - A + NET A + DIRECTION INPUT + USE SIGNAL
       + PORT
         + LAYER met2 ( -70 -242 ) ( 70 243 )
@@ -64,15 +81,27 @@ PINS 7 ;
       + PORT
         + LAYER met2 ( -70 -242 ) ( 70 243 )
         + PLACED ( 25530 16077 ) N ;
+    - VGND + NET VGND + SPECIAL + DIRECTION INOUT + USE GROUND
+      + PORT
+        + LAYER met2 ( -160 -160 ) ( 160 160 )
+        + FIXED ( 3450 13400 ) N ;
+    - VPWR + NET VPWR + SPECIAL + DIRECTION INOUT + USE POWER
+      + PORT
+        + LAYER met2 ( -160 -160 ) ( 160 160 )
+        + FIXED ( 25760 16320 ) N ;
+    - VSSV + NET VSSV + SPECIAL + DIRECTION INOUT + USE GROUND
+      + PORT
+        + LAYER met2 ( -160 -160 ) ( 160 160 )
+        + FIXED ( 27140 10880 ) N ;
 END PINS
 SPECIALNETS 3 ;
-    - VGND ( * VNB ) ( * VGND ) + USE GROUND
+    - VGND ( PIN VGND ) ( * VNB ) ( * VGND ) + USE GROUND
       + ROUTED met2 320 + SHAPE STRIPE ( 3450 2420 ) ( 3450 13560 )
       NEW met2 320 + SHAPE STRIPE ( 12650 2420 ) ( 12650 13560 )
       NEW met2 320 + SHAPE STRIPE ( 21850 2420 ) ( 21850 13560 )
-      NEW met1 260 + SHAPE STRIPE ( 3290 2550 ) ( 22010 2550 )
-      NEW met1 260 + SHAPE STRIPE ( 3290 8330 ) ( 22010 8330 )
-      NEW met1 260 + SHAPE STRIPE ( 3290 13430 ) ( 22010 13430 )
+      NEW met1 260 + SHAPE STRIPE ( 0 2550 ) ( 36800 2550 )
+      NEW met1 260 + SHAPE STRIPE ( 0 8330 ) ( 36800 8330 )
+      NEW met1 260 + SHAPE STRIPE ( 0 13430 ) ( 36800 13430 )
       NEW met1 0 + SHAPE STRIPE ( 3450 2550 ) via1_260
       NEW met1 0 + SHAPE STRIPE ( 12650 2550 ) via1_260
       NEW met1 0 + SHAPE STRIPE ( 21850 2550 ) via1_260
@@ -82,16 +111,16 @@ SPECIALNETS 3 ;
       NEW met1 0 + SHAPE STRIPE ( 3450 13430 ) via1_260
       NEW met1 0 + SHAPE STRIPE ( 12650 13430 ) via1_260
       NEW met1 0 + SHAPE STRIPE ( 21850 13430 ) via1_260 ;
-    - VPWR ( * VPB ) ( * VPWR ) + USE POWER
+    - VPWR ( PIN VPWR ) ( * VPB ) ( * VPWR ) + USE POWER
       + ROUTED met2 320 + SHAPE STRIPE ( 25760 5200 ) ( 25760 16560 )
-      NEW met1 480 + SHAPE FOLLOWPIN ( 0 5440 ) ( 29440 5440 )
-      NEW met1 480 + SHAPE FOLLOWPIN ( 0 16320 ) ( 29440 16320 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 0 5440 ) ( 36800 5440 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 0 16320 ) ( 36800 16320 )
       NEW met1 0 + SHAPE STRIPE ( 25760 5440 ) via1_480
       NEW met1 0 + SHAPE STRIPE ( 25760 16320 ) via1_480 ;
-    - VSSV ( * VSSV ) + USE GROUND
+    - VSSV ( PIN VSSV ) ( * VSSV ) + USE GROUND
       + ROUTED met2 320 + SHAPE STRIPE ( 27140 0 ) ( 27140 11120 )
-      NEW met1 480 + SHAPE FOLLOWPIN ( 0 0 ) ( 29440 0 )
-      NEW met1 480 + SHAPE FOLLOWPIN ( 0 10880 ) ( 29440 10880 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 0 0 ) ( 36800 0 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 0 10880 ) ( 36800 10880 )
       NEW met1 0 + SHAPE STRIPE ( 27140 0 ) via1_480
       NEW met1 0 + SHAPE STRIPE ( 27140 10880 ) via1_480 ;
 END SPECIALNETS
@@ -99,14 +128,8 @@ NETS 8 ;
     - A ( PIN A ) ( inv0 A ) + USE SIGNAL ;
     - B ( PIN B ) ( inv1 A ) + USE SIGNAL ;
     - FENCE ( PIN FENCE ) ( iso0 FENCE ) + USE SIGNAL ;
-    - PULSE_B ( PIN PULSE_B ) ( pump0 PULSE_B ) ( pump1 PULSE_B ) ( pump2 PULSE_B ) + USE SIGNAL
-      + ROUTED met2 ( 8510 7990 ) ( * 16320 0 )
-      NEW met1 ( 2070 7990 ) ( 20470 * )
-      NEW met1 ( 8510 7990 ) M1M2_PR
-      NEW li1 ( 2070 7990 ) L1M1_PR_MR
-      NEW li1 ( 11270 7990 ) L1M1_PR_MR
-      NEW li1 ( 20470 7990 ) L1M1_PR_MR ;
-    - SLEEP_B ( PIN SLEEP_B ) ( foot0 SLEEP_B ) ( foot1 SLEEP_B ) ( foot2 SLEEP_B ) ( foot3 SLEEP_B ) ( foot4 SLEEP_B ) ( foot5 SLEEP_B ) ( hold0 SLEEP_B ) + USE SIGNAL ;
+    - PULSE_B ( PIN PULSE_B ) ( pump0 PULSE_B ) ( pump1 PULSE_B ) ( pump2 PULSE_B ) ( pump3 PULSE_B ) ( pump4 PULSE_B ) ( pump5 PULSE_B ) ( pump6 PULSE_B ) ( pump7 PULSE_B ) ( pump8 PULSE_B ) + USE SIGNAL ;
+    - SLEEP_B ( PIN SLEEP_B ) ( foot0 SLEEP_B ) ( foot1 SLEEP_B ) ( foot2 SLEEP_B ) ( foot3 SLEEP_B ) ( foot4 SLEEP_B ) ( foot5 SLEEP_B ) ( foot6 SLEEP_B ) ( foot7 SLEEP_B ) ( foot8 SLEEP_B ) ( hold0 SLEEP_B ) + USE SIGNAL ;
     - STATUS ( PIN STATUS ) ( inv1 Y ) + USE SIGNAL ;
     - Y ( PIN Y ) ( iso0 X ) ( hold0 X ) + USE SIGNAL ;
     - n1 ( inv0 Y ) ( iso0 A ) + USE SIGNAL ;
