@@ -144,16 +144,19 @@ plots: block
 	@mkdir -p doc/figures
 	$(PYTHON) scripts/klayout/plot_block.py --gds $(BLOCK_OUT)/$(BLOCK).gds --top $(BLOCK) \
 	    --out doc/figures/$(BLOCK).png
-# ---- block DEF check ----------------------------------------------------------
+# ---- block check --------------------------------------------------------------
 
-# Own rules for the routed register file: power-cell columns, PULSE_B and
-# SLEEP_B reach, one-piece supplies and HOLDP outputs.
-DEFCHECK_DEF   ?= build/block/regfile4/regfile4.def
-DEFCHECK_BLOCK ?= block/regfile4/regfile4.toml
+# Own rules on the routed database: power-cell columns in every row, PULSE_B
+# and SLEEP_B reach, supplies in one piece with a rail on every row, HOLDP
+# outputs, and every cell within the latch-up distance of a tap. The cell
+# facts come from the drawn cells at every run.
+CELLFACTS := $(BLOCK_OUT)/cellfacts.tsv
 
 .PHONY: defcheck
 defcheck: block
-	$(ESCROW) defcheck $(DEFCHECK_DEF) --block $(DEFCHECK_BLOCK)
+	$(ESCROW) cellfacts --out $(CELLFACTS)
+	DATABASE=$(BLOCK_OUT)/$(BLOCK).odb PLACEMENT=$(BLOCK_OUT)/$(BLOCK)_placement.tcl CELLFACTS=$(CELLFACTS) \
+	    REPORT=$(BLOCK_OUT)/block_check.txt $(OPENROAD) -no_init -exit scripts/openroad/block_check.tcl
 
 # ---- checks -------------------------------------------------------------------
 
@@ -163,6 +166,7 @@ test: cells
 	bash tests/openroad/test_facts.sh
 	bash tests/openroad/test_pins.sh
 	bash tests/openroad/test_block_timing.sh
+	bash tests/openroad/test_block_check.sh
 	bash tests/klayout/test_block_scripts.sh
 	bash tests/benches/test_bench_logic.sh
 	bash tests/faults/test_patches.sh
