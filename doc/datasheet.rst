@@ -1012,7 +1012,7 @@ The grid connects met1 to met2 and met2 to met5. VGND has no met4 straps,
 because pdngen put no via from a met4 strap onto a 0.26 um stripe and printed
 no message. A VGND strap 0.16 um off the landing passed detailed routing and
 failed Magic's DRC, so its offset is taken from FOOTER_8's LEF.
-``check_power_grid`` passes for VPWR, VSSV and VGND, and the DEF check of
+``check_power_grid`` passes for VPWR, VSSV and VGND, and the block check of
 section 6.4 finds each supply one piece in the wiring alone.
 
 6.3 Placement, routing and sign-off
@@ -1064,100 +1064,161 @@ Liberty tables (``tests/openroad/hand_slack.py``). They agree within 0.3 ps
 against a tolerance of 5 ps, and the other edge of each check lies 78 ps
 (setup) and 166 ps (hold) away.
 
-6.4 Block DEF check
--------------------
+6.4 Block check
+---------------
 
-``escrow defcheck`` reads the routed DEF of a block (DEF 5.8 as OpenROAD's
-``write_def`` writes it), the column pitches of the block's description, and
-the LEF views in ``lef/`` for the width of ``escrow_latch_site`` and the
-direction of every cell pin. ``make defcheck`` runs it on
-``build/block/regfile4/regfile4.def`` with ``block/regfile4/regfile4.toml``.
-It prints one line a rule with its figures and exits non-zero when any rule
-fails. The rules are listed in the following table.
+The block check (``scripts/openroad/block_check.tcl``) runs in OpenROAD on
+the block's own database, so the project keeps no DEF reader. ``make
+defcheck`` reads ``build/block/regfile4/regfile4.odb``, which the write step
+of ``make block`` leaves, together with the placement facts that ``escrow
+block`` writes from the block's description (``regfile4_placement.tcl``:
+rows, sites per row, the first site and pitch of each column, and the tap
+sites). The diffusion of every cell, the licon of each tap in TAP and the pin
+roles come from the drawn cells through ``escrow cellfacts``, which writes
+``build/block/regfile4/cellfacts.tsv`` at every run. The check prints one line
+a rule with its figures into ``build/block/regfile4/block_check.txt`` and
+exits non-zero when any rule fails. The rules are listed in the following
+table.
 
 =======  ================  ==========================================================
 rule     subject           passes when
 =======  ================  ==========================================================
-columns  FOOTER_8, SCP_4   every instance lies within one site of its column's place
-                           on the pitch that the block's description states
+names    DEF               each pin, component, special net and net of a DEF is
+                           given once
+columns  FOOTER_8, SCP_4   every row holds one instance of every column, within one
+                           site of its first site plus k pitches, in the row's
+                           orientation, and no other instance of the cell
 reach    PULSE_B, SLEEP_B  the pin is a primary INPUT whose net takes PULSE_B of every
                            SCP_4 (SLEEP_B of every FOOTER_8) and holds no cell output
                            and no other primary pin
-supply   VPWR, VSSV, VGND  the net's special wiring is one connected piece
+supply   VPWR, VSSV, VGND  all the special wiring of the net is one connected piece,
+                           every row has its rail (VPWR, VSSV across the row) or its
+                           VGND track, and ``check_power_grid -net`` passes
 holdp    HOLDP X           no HOLDP output shares a net with an isolator input
                            (ISOLAT_2 A, SRISO_2 A) or a VGND-domain output
                            (ISOLAT_2 X, RDFF_1 Q, SRISO_2 X, RLAT4 Q)
+taps     each row, TAP     every tap stands at a tap site of the description, and
+                           every diffusion lies less than 15 um from a tap licon in
+                           its own well (LU.2, LU.3)
 =======  ================  ==========================================================
 
-Each instance of a cell belongs to the column of the whole pitch nearest its
-x origin, counted from the least origin of that cell, so a column may hold
-instances a site to either side of its place. The columns that hold instances
-are numbered in order, column k is expected k pitches to the right of the
-least origin, and each instance's offset is taken from that place. The largest
-offset must not exceed one site, so a missing column fails with an offset of a
-whole pitch. A cell pin is a driver when its LEF direction is
-anything but INPUT.
+An instance counts for the column of the nearest pitch in its row, and a
+missing, shifted or extra power cell is named with its row and column.
+Offsets are reported with their sign, and the worst is the first of the
+largest. A cell pin is a driver when its LEF direction is anything but INPUT.
 
-Only the SPECIALNETS wiring of a supply counts. The rails and pins of the cells
-are left out, so the followpins, stripes and straps that pdngen writes must
-join each supply on their own. Wires are taken at their width with no
-extension past their end points unless the DEF gives one, as OpenROAD stores
-them. Shapes on one layer join when they overlap or share an edge, and a via
-joins its shapes on every layer. Vias come from the DEF's VIAS section, where a
-rule-generated via is its cut array grown by each metal's enclosure, or, for a
-name not defined there, from the kit's technology LEF.
+The supply rule takes every special-wiring entry of the net, each with its
+wires and vias. Shapes on one layer join when they overlap or share an edge,
+and the shapes of one via join each other. The rails and tracks are those
+of FILL_1 carried to every row in the row's orientation. The rails must
+cover the whole row, and the VGND track need only reach into it, because
+the VGND stripes end at the outer straps. ``check_power_grid`` also counts
+the cells' own rails, so it passes a VGND whose stripe has lost its vias
+(case ``supply_two_pieces.def``), and the rule keeps both.
 
-The reader refuses, naming the file, line and rule, a DEF version other than
-5.8, an unknown section, a statement it does not read (for example a POLYGON or
-STYLE in special wiring, or a special wire that goes on past a via), a section
-whose statement count differs from its header, a file that ends before END
-DESIGN, and a component, cell pin or via that the views do not define. A
-refusal ends the check without a verdict and with a non-zero exit.
+The taps rule measures, for every placed cell and each type of diffusion,
+the distance from each tap licon of the same well to the farthest corner of
+that diffusion, and takes the least of these. N-diffusion is measured from
+the substrate-tap licons and p-diffusion from the well-tap licons. Two rows
+share a well where their rails meet, so a p-diffusion in an R0 row takes the
+taps of the MX row above it as well. The rule fails at 15 um, the kit's
+latch-up distance. Magic checks LU.2 and LU.3 only under a chip-level marker,
+so sign-off's routed check does not. The rule also fails when a tap is
+missing from, or added to, the tap sites that ``escrow block`` computed.
+tapcell places a tap every 14 um in the first and last rows, and every 28 um
+in the rows between, starting 14 um in on even rows and 28 um in on odd rows,
+each floored to a site. It drops a tap that would overlap a FIXED cell and
+prints nothing, so ``escrow block`` refuses a power-cell column that covers a
+tap site, naming the description and the rule taps. On the regfile4
+floorplan this gives sites 30, 60 and 90 in rows 0 and 3, 60 in row 1 and 30
+and 90 in row 2, as OpenROAD placed them for footer first sites 14 and 19.
+With the footer columns at site 20 tapcell placed 3 taps instead of 9, and
+the check fails that database with 3 of 9 taps and 18.1 um in row 0.
 
-The cases in ``tests/cases/def/`` are small hand-written blocks with a pitch of
-20 sites, three footer and three pump columns, and one HOLDP. HOLDP is not
-drawn yet, so its pin directions come from a hand-written LEF beside the cases.
-``cargo test`` runs them with the results of the following table, and each case
-that fails breaks only its own rule.
+Each warning or error that OpenROAD prints while reading a LEF, a DEF or the
+database ends the check without a verdict (exit 2), naming the file and the
+rule. So do a missing file, an unparsed line of the cell facts and a
+placement file with an unknown name or columns off their pitch. The DEF
+reader merges a net, special net or pin given twice into one and says
+nothing, so the names rule compares the entries it reports with what the
+database holds.
 
-========================  ==============================================  ===============================
-case                      change from ``block.def``                       result
-========================  ==============================================  ===============================
-block.def                 none                                            every rule passes
-column_one_site.def       footer column 1 one site right                  passes, +1.00 sites
-column_straddles.def      footer column 1 one site right and one left     passes, +1.00 sites
-column_two_sites.def      footer column 1 two sites right                 columns FOOTER_8 fails, +2.00
-columns_worst_first.def   footer columns 1 and 2 off by 2 and 1 sites     fails at foot1, +2.00
-columns_worst_last.def    footer columns 1 and 2 off by 1 and 2 sites     fails at foot2, +2.00
-scp_two_sites.def         pump column 1 two sites left                    columns SCP_4 fails, -2.00
-supply_two_pieces.def     VGND stripe of row 2 without its vias           supply VGND fails, 2 pieces
-supply_tech_via.def       VSSV vias named M1M2_PR                         passes with a technology LEF
-pulse_from_gate.def       pump2 fed by an INV_4 output                    reach PULSE_B fails
-pulse_beside_output.def   an INV_4 output on the PULSE_B net              reach PULSE_B fails
-sleep_from_gate.def       foot5 fed by an INV_4 output                    reach SLEEP_B fails
-holdp_on_isolator.def     HOLDP X on the ISOLAT_2 A net                   holdp fails
-holdp_on_vgnd_output.def  HOLDP X on the ISOLAT_2 X net                   holdp fails
-truncated.def             cut off inside SPECIALNETS                      refused, rule truncated
-unknown_section.def       a STYLES section                                refused, rule section
-special_polygon.def       a POLYGON on VGND                               refused, rule syntax
-========================  ==============================================  ===============================
+The cases in ``tests/cases/def/`` are small hand-written blocks of three
+rows of 80 sites with three footer and three pump columns at a pitch of 20
+sites in every row, four taps a row and one HOLDP
+(``block_placement.tcl``). HOLDP is not drawn yet, so its pins and
+diffusion come from a hand-written LEF and table beside the cases. The cases
+read the kit's technology LEF and the committed LEF views before the DEF.
+``tests/openroad/test_block_check.sh``, which ``make test`` runs, checks
+each case with the results of the following table.
 
-A DEF path that does not exist is refused with rule file. On the routed
-register file of ``make check`` every rule passes with the figures of the
-following table.
+=========================  ===============================================  =================================================
+case                       change from ``block.def``                        result
+=========================  ===============================================  =================================================
+block.def                  none                                             every rule passes
+column_one_site.def        footer column 1 one site right                   passes, +1.00 sites
+column_straddles.def       footer column 1 one site right and one left      passes, +1.00 sites
+column_two_sites.def       footer column 1 two sites right                  columns FOOTER_8 fails, +2.00
+columns_worst_first.def    footer columns 1 and 2 off by 2 and 1 sites      fails at foot1, +2.00
+columns_worst_last.def     footer columns 1 and 2 off by 1 and 2 sites      fails at foot2, +2.00
+scp_two_sites.def          pump column 1 two sites left                     columns SCP_4 fails, -2.00
+supply_two_pieces.def      VGND track of row 2 without its vias             supply VGND fails, 2 pieces
+supply_tech_via.def        VSSV vias named M1M2_PR                          passes with the kit's via
+pulse_from_gate.def        pump2 fed by an INV_4 output                     reach PULSE_B fails
+pulse_beside_output.def    an INV_4 output on the PULSE_B net               reach PULSE_B fails
+sleep_from_gate.def        foot5 fed by an INV_4 output                     reach SLEEP_B fails
+holdp_on_isolator.def      HOLDP X on the ISOLAT_2 A net                    holdp fails
+holdp_on_vgnd_output.def   HOLDP X on the ISOLAT_2 X net                    holdp fails
+truncated.def              cut off inside SPECIALNETS                       refused, rule read
+unknown_section.def        a STYLES section                                 refused, rule read
+special_polygon.def        a POLYGON on VGND                                refused, rule read
+footers_shifted.def        every FOOTER_8 three sites right                 columns FOOTER_8 fails, +3.00
+footer_deleted.def         foot4 deleted                                    columns FOOTER_8 fails, row 1
+footer_column_deleted.def  the last footer column deleted                   columns FOOTER_8 fails, 6 of 9
+pulse_named_twice.def      a second net PULSE_B feeds pump2 from an INV_4   names and reach PULSE_B fail
+vgnd_named_twice.def       a second VGND entry with a detached met2 stripe  names and supply VGND fail, 2 pieces in 2 entries
+vpwr_rail_removed.def      VPWR followpin and via of row 2 removed          supply VPWR fails, 2 of 3 rows
+taps_dropped.def           taps at sites 20 and 40 missing in every row     taps fails, 6 of 12 taps
+taps_just_past.def         as taps_dropped, and tap4 missing                taps row 1 fails, 15.01 um
+taps_just_under.def        as taps_just_past, footer column 1 one left      passes, 14.57 um
+garbled.def                a component without its cell                     refused, rule read
+=========================  ===============================================  =================================================
 
-========  ========  ===========================================================
+The two cases either side of the latch-up distance use a description with
+the five remaining taps (``taps_sparse_placement.tcl``), so that only the
+distance decides. In ``taps_just_past.def`` the far n-diffusion corner of
+foot4 lies at (14.635, 8.530) um and the nearest substrate-tap licon in its
+well, in tap8 of row 2, at (0.230, 12.735) um, which gives 15.006 um by hand
+against the check's 15.01 um. The script also refuses a missing DEF,
+placement or cell facts file, a garbled cell facts line, an unknown
+placement name and columns off their pitch, and runs ``escrow block`` with
+the footer column one site clear of the tap at site 30 (placed) and on it
+(refused). On the routed register file of ``make check`` every rule passes
+with the figures of the following table.
+
+========  ========  ================================================================
 rule      subject   figures
-========  ========  ===========================================================
-columns   FOOTER_8  8 in 2 columns at 60 sites, worst offset 0.00 sites
-columns   SCP_4     8 in 2 columns at 60 sites, worst offset 0.00 sites
+========  ========  ================================================================
+columns   FOOTER_8  8 of 8 in 2 columns by 4 rows from site 19 at 60 sites, worst
+                    offset 0.00 sites
+columns   SCP_4     8 of 8 in 2 columns by 4 rows from site 31 at 60 sites, worst
+                    offset 0.00 sites
 reach     PULSE_B   the primary input reaches 8 of 8 SCP_4 and no cell output
 reach     SLEEP_B   the primary input reaches 8 of 8 FOOTER_8 and no cell output
-supply    VPWR      1 piece of 7 wires and 10 vias
-supply    VSSV      1 piece of 8 wires and 12 vias
-supply    VGND      1 piece of 9 wires and 14 vias
+supply    VPWR      1 piece of 7 wires and 10 vias in 1 entry, rail on 4 of 4 rows
+supply    VSSV      1 piece of 8 wires and 12 vias in 1 entry, rail on 4 of 4 rows
+supply    VGND      1 piece of 9 wires and 14 vias in 1 entry, track on 4 of 4 rows
 holdp     HOLDP X   no HOLDP in the block yet
-========  ========  ===========================================================
+taps      row 0     worst 13.09 um at read_1_3 n-diffusion
+taps      row 1     worst 13.56 um at read_0_3 n-diffusion
+taps      row 2     worst 10.80 um at read_0_1 n-diffusion
+taps      row 3     worst 9.88 um at capture_3 p-diffusion
+taps      TAP       9 of 9 at the description's sites
+========  ========  ================================================================
+
+``check_power_grid`` passes for each supply. The figures come from ``make
+defcheck`` on this branch after ``make block``.
+
 
 
 7. Budgets
@@ -1224,11 +1285,16 @@ step                                            two cores (s)
 each of floorplan, power, place and write       0.3
 route                                           12.4
 ``def_to_gds.py``                               0.3
-``escrow defcheck``                             0.01
+``make defcheck`` (block check)                 0.65
 OpenSTA slack at one corner                     0.1
 ``plot_block.py``                               0.6
 sign-off's routed check (one run)               10.1
 ==============================================  =============
+
+The block check (``escrow cellfacts`` and the OpenROAD run) was timed with
+``taskset -c 0,1`` as the median of three runs after one warm-up run. The 35
+checks of ``tests/openroad/test_block_check.sh`` took 18 s on two cores in one
+run, which adds to the script tests above.
 
 The butterfly Monte Carlo was timed on two cores with ``signoff sim
 signoff/escrow_latch.toml snm_isolat --samples 2`` and the same for
