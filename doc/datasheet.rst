@@ -1220,6 +1220,8 @@ vpwr_rail_removed.def      VPWR followpin and via of row 2 removed          supp
 taps_dropped.def           taps at sites 20 and 40 missing in every row     taps fails, 6 of 12 taps
 taps_just_past.def         as taps_dropped, and tap4 missing                taps row 1 fails, 15.01 um
 taps_just_under.def        as taps_just_past, footer column 1 one left      passes, 14.57 um
+taps_worst_first.def       as taps_just_under, foot4 listed first           passes, 14.57 um at foot4
+taps_worst_last.def        as taps_just_under, foot4 listed last            passes, 14.57 um at foot4
 garbled.def                a component without its cell                     refused, rule read
 =========================  ===============================================  =================================================
 

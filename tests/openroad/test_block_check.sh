@@ -97,6 +97,10 @@ expect taps_dropped.def          1 "taps row 0,taps row 1,taps row 2,taps TAP" "
 expect taps_just_past.def        1 "taps row 1"          "foot4 n-diffusion is 15.01 um from a tap" taps_sparse_placement.tcl
 expect taps_just_under.def       0 ""                "worst 14.57 um at foot4 n-diffusion" taps_sparse_placement.tcl
 
+# The worst cell of a row is found whichever order the components come in.
+expect taps_worst_first.def      0 ""                "worst 14.57 um at foot4 n-diffusion" taps_sparse_placement.tcl
+expect taps_worst_last.def       0 ""                "worst 14.57 um at foot4 n-diffusion" taps_sparse_placement.tcl
+
 # ---- missing and garbled input ---------------------------------------------------
 
 expect garbled.def               2 ""                "DEFPARS-5500"
