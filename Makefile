@@ -110,7 +110,7 @@ block: cells
 	$(ESCROW) block $(BLOCK) --out $(BLOCK_OUT)
 	@for step in $(BLOCK_STEPS); do \
 	    start=$$(date +%s.%N); \
-	    STEP=$$step BLOCK=$(BLOCK) OUT_DIR=$(BLOCK_OUT) $(OPENROAD) -no_init -exit \
+	    STEP=$$step BLOCK=$(BLOCK) OUT_DIR=$(BLOCK_OUT) LOG=$(BLOCK_OUT)/$$step.log $(OPENROAD) -no_init -exit \
 	        scripts/openroad/block_step.tcl > $(BLOCK_OUT)/$$step.log 2>&1; \
 	    status=$$?; \
 	    grep '^block:' $(BLOCK_OUT)/$$step.log; \

@@ -11,13 +11,24 @@ set out_dir    [env_or OUT_DIR build/block/$block]
 set lef_dir    [env_or LEF_DIR lef]
 set site_name  escrow_latch_site
 set liberty    [env_or LIBERTY lib/escrow_latch__tt_025C_1v80.lib]
+set step_log   [env_or LOG ""]
 set tech_lef   [kit_file kit.tech_lef]
 
 # Steps in order, each reading the database of the one before.
 set steps {floorplan power place route write}
 
+# A failed step leaves neither its database nor the block's DEF, database,
+# counts and parasitics, so no later target reads a half-made block.
 proc fail {message} {
     puts "block: FAIL $::step: $message"
+    set index [lsearch -exact $::steps $::step]
+    set doomed [list $::block.def $::block.odb $::block.counts $::block.spef]
+    if {$index >= 0} {
+        lappend doomed [expr {$index + 1}]_$::step.odb
+    }
+    foreach name $doomed {
+        file delete -force [file join $::out_dir $name] [file join $::out_dir $name.part]
+    }
     exit 1
 }
 
@@ -117,7 +128,73 @@ proc clean {allowed args} {
     return $log
 }
 
+# ---- accepted messages ------------------------------------------------------------
+
+# Every warning, error or critical message in a step's output fails the step,
+# and so does any other line that says warning, error or critical, unless its
+# id is listed here with the steps that may print it.
+#
+# DRT-0349: OpenDB keeps each of the two ENCLOSURE statements of mcon and via
+# to via4 in the kit's technology LEF as an enclosure rule without a cut
+# class, which TritonRoute does not read. Its vias come from the same LEF's
+# via definitions, and sign-off's DRC of the routed block checks the
+# enclosures.
+set accepted_messages {
+    DRT-0349  route
+}
+
+# The step's output from the marker on, as the file LOG holds it so far.
+proc step_output {} {
+    flush stdout
+    if {[catch {open $::step_log} channel]} {
+        fail "LOG $::step_log cannot be read ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+    set start [string first $::step_marker $text]
+    if {$start < 0} {
+        fail "LOG $::step_log does not hold this run's output (no line '$::step_marker')"
+    }
+    return [split [string range $text [expr {$start + [string length $::step_marker]}] end] "\n"]
+}
+
+proc screen {} {
+    set rejected {}
+    set counts [dict create]
+    foreach line [step_output] {
+        if {[regexp {\[([A-Z]+) ([A-Z]+-[0-9]+)\]} $line -> level id]} {
+            if {$level eq "INFO"} {
+                continue
+            }
+            if {[dict exists $::accepted_messages $id] && $::step in [dict get $::accepted_messages $id]} {
+                dict incr counts $id
+                continue
+            }
+            lappend rejected $line
+        } elseif {[regexp -nocase {\m(warning|error|critical)} $line]} {
+            lappend rejected $line
+        }
+    }
+    if {[llength $rejected] > 0} {
+        foreach line $rejected {
+            puts "block: $::step: not accepted: $line"
+        }
+        fail "[llength $rejected] messages not on the accepted list, the first: [lindex $rejected 0]"
+    }
+    dict for {id count} $counts {
+        note "accepted $count $id"
+    }
+}
+
 # ---- step -------------------------------------------------------------------------
+
+# The whole output of the step is screened at its end, so LOG must name the
+# file that takes it.
+if {$step_log eq ""} {
+    fail "LOG must name the file that takes this step's output"
+}
+set step_marker "---- $step output, process [pid] at [clock microseconds] ----"
+puts $step_marker
 
 set index [lsearch -exact $steps $step]
 if {$index < 0} {
@@ -161,5 +238,6 @@ source $script
 set database [file join $out_dir [expr {$index + 1}]_$step.odb]
 file delete -force $database
 write_db $database.part
+screen
 file rename -force $database.part $database
 note "wrote $database"
