@@ -162,6 +162,7 @@ test: cells
 	bash tests/xor/test_xor.sh
 	bash tests/openroad/test_facts.sh
 	bash tests/openroad/test_pins.sh
+	bash tests/openroad/test_block_steps.sh
 	bash tests/openroad/test_block_antennas.sh
 	bash tests/openroad/test_block_timing.sh
 	bash tests/klayout/test_block_scripts.sh

@@ -179,7 +179,8 @@ proc screen {} {
         foreach line $rejected {
             puts "block: $::step: not accepted: $line"
         }
-        fail "[llength $rejected] messages not on the accepted list, the first: [lindex $rejected 0]"
+        set more [expr {[llength $rejected] > 1 ? " and [expr {[llength $rejected] - 1}] more" : ""}]
+        fail "not on the accepted list: [lindex $rejected 0]$more"
     }
     dict for {id count} $counts {
         note "accepted $count $id"
@@ -200,6 +201,8 @@ set index [lsearch -exact $steps $step]
 if {$index < 0} {
     fail "unknown step '$step', expected one of $steps"
 }
+set database [file join $out_dir [expr {$index + 1}]_$step.odb]
+file delete -force $database $database.part
 set placement [file join $out_dir ${block}_placement.tcl]
 if {![file isfile $placement]} {
     fail "$placement: no such file (escrow block writes it)"
@@ -233,10 +236,10 @@ set script [file join $source_dir $step.tcl]
 if {![file isfile $script]} {
     fail "$script: no such file"
 }
-source $script
+if {[catch {source $script} message] == 1} {
+    fail $message
+}
 
-set database [file join $out_dir [expr {$index + 1}]_$step.odb]
-file delete -force $database
 write_db $database.part
 screen
 file rename -force $database.part $database
