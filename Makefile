@@ -128,12 +128,12 @@ block-netlist: escrow
 	$(ESCROW) block $(BLOCK)
 
 # OpenSTA with the committed Liberty of each corner, the SDC and the
-# parasitics of the global routes. A negative slack prints as a MISS and
-# does not stop the run.
+# parasitics of the global routes. A negative slack or a finding of
+# check_setup fails the run unless signoff/pending lists it.
 timing: block
 	@status=0; \
 	for corner in $(LIB_CORNERS); do \
-	    CORNER=$$corner LIBERTY=$$(ls lib/escrow_latch__$${corner}_*.lib) BLOCK=$(BLOCK) \
+	    CORNER=$$corner CORNERS="$(LIB_CORNERS)" LIBERTY=$$(ls lib/escrow_latch__$${corner}_*.lib) BLOCK=$(BLOCK) \
 	        $(STA) -no_init -exit scripts/openroad/block_timing.tcl > $(BLOCK_OUT)/timing_$$corner.log 2>&1 \
 	        || status=1; \
 	    grep '^timing:' $(BLOCK_OUT)/timing_$$corner.log; \
