@@ -145,12 +145,12 @@ set lines {}
 foreach {check min_max} {setup max hold min} {
     set slack [worst_slack -$min_max]
     if {![string is double -strict $slack] || abs($slack) > 1e6} {
-        fail "no $check path is timed (worst slack '$slack')"
+        lappend problems "no $check path is timed (worst slack '$slack')"
+        continue
     }
-    set row [listed $corner $check]
     if {$slack >= 0} {
         set verdict met
-    } elseif {$row ne {}} {
+    } elseif {[listed $corner $check] ne {}} {
         set verdict MISS
     } else {
         set verdict MISS
@@ -163,8 +163,9 @@ foreach {check min_max} {setup max hold min} {
 # ---- constraints --------------------------------------------------------------------
 
 # check_setup prints a header line for each finding and, with -verbose, its
-# items indented below it. Any other line is a format that this reader does not
-# know, so it fails.
+# items indented below it. A loop is listed as its pins, a cut point line and
+# a ruler. Any other line is a format that this reader does not know, so it
+# fails.
 set finding_names {
     {input ports? missing set_input_delay}        no_input_delay
     {output ports? missing set_output_delay}      no_output_delay
@@ -180,6 +181,7 @@ set text [sta::redirect_string_end]
 
 set found [dict create]
 set counts [dict create]
+set loops 0
 set kind ""
 foreach line [split $text "\n"] {
     if {[string trim $line] eq ""} {
@@ -197,15 +199,22 @@ foreach line [split $text "\n"] {
         }
         dict set counts $kind $count
         dict set found $kind {}
+    } elseif {$kind eq "loops" && [regexp {^  -+$} $line]} {
+        incr loops
+    } elseif {$kind eq "loops" && [regexp {^  \| loop cut point$} $line]} {
+        continue
     } elseif {$kind ne "" && [regexp {^  (\S.*)$} $line -> item]} {
-        dict lappend found $kind [string trim $item]
+        if {$item ni [dict get $found $kind]} {
+            dict lappend found $kind [string trim $item]
+        }
     } else {
         fail "check_setup printed a line this run cannot read: $line"
     }
 }
 dict for {kind items} $found {
-    if {[llength $items] != [dict get $counts $kind]} {
-        fail "check_setup counted [dict get $counts $kind] $kind items and listed [llength $items]"
+    set listed_count [expr {$kind eq "loops" ? $loops : [llength $items]}]
+    if {$listed_count != [dict get $counts $kind]} {
+        fail "check_setup counted [dict get $counts $kind] $kind items and listed $listed_count"
     }
 }
 if {$constrained != ([dict size $found] == 0)} {

@@ -25,17 +25,22 @@ trap 'rm -rf "$work"' EXIT
 
 # ---- helpers -------------------------------------------------------------------
 
-# Each case starts from the committed pair and changes one input.
+# Each case starts from a committed case, the pair unless design names the
+# latch, and changes one input.
+design=timing_pair
+corners=tt
+
 copy() {
     rm -rf "$work/in" "$work/report.txt"
     mkdir -p "$work/in"
-    cp "$cases"/timing_pair.v "$cases"/timing_pair.sdc "$cases"/timing_pair.spef "$liberty" "$work/in/"
+    cp "$cases/$design.v" "$cases/$design.sdc" "$cases/$design.spef" "$liberty" "$work/in/"
+    sed "s/:timing_pair:/:$design:/" "$cases/timing_pair.pending" >"$work/in/pending"
 }
 
 run() {
-    (cd "$root" && CORNER=tt BLOCK=timing_pair LIBERTY="$work/in/$(basename "$liberty")" \
-        NETLIST="$work/in/timing_pair.v" SDC="$work/in/timing_pair.sdc" SPEF="$work/in/timing_pair.spef" \
-        REPORT="$work/report.txt" sta -no_init -exit "$script") >"$work/log" 2>&1
+    (cd "$root" && CORNER=tt CORNERS="$corners" BLOCK=$design LIBERTY="$work/in/$(basename "$liberty")" \
+        NETLIST="$work/in/$design.v" SDC="$work/in/$design.sdc" SPEF="$work/in/$design.spef" \
+        PENDING="$work/in/pending" REPORT="$work/report.txt" sta -no_init -exit "$script") >"$work/log" 2>&1
     status=$?
 }
 
@@ -48,28 +53,46 @@ slack() {
     awk -v check="$1" '$1 == check { print $2 }' "$work/report.txt"
 }
 
+# Appends a row to the copy of the pending list.
+row() {
+    printf '%s\n' "$1" >>"$work/in/pending"
+}
+
 # A run that ends with this check's verdict, exit 0 and a report.
 expect_verdict() {
     local name=$1 check=$2 verdict=$3
     run
-    local line
+    local line want
     line=$(awk -v check="$check" '$1 == check' "$work/report.txt" 2>/dev/null)
+    want=$([ "$verdict" = MISS ] && echo "MISS, listed in .*pending" || echo met)
     if [ "$status" -eq 0 ] && [ "$(echo "$line" | awk '{ print $3 }')" = "$verdict" ] \
-        && grep -q "tt $check .*$( [ "$verdict" = MISS ] && echo MISS || echo met)\$" "$work/log"; then
-        record "$name" 0 "exit 0, $line"
+        && grep -q "tt $check .*$want\$" "$work/log"; then
+        record "$name" 0 "exit 0, $(echo "$line" | tr -s ' ')"
     else
         record "$name" 1 "exit $status, '$line', want $check $verdict"
     fi
 }
 
-# A failing case must name its cause and leave no report behind.
+# A failing case must name its cause and leave no report, not even the one an
+# earlier run left.
 expect_fail() {
     local name=$1 pattern=$2
+    touch "$work/report.txt"
     run
     if [ "$status" -ne 0 ] && grep -Eq "$pattern" "$work/log" && [ ! -e "$work/report.txt" ]; then
         record "$name" 0 "exit $status, log has /$pattern/"
     else
         record "$name" 1 "exit $status, want non-zero, /$pattern/ and no report"
+    fi
+}
+
+expect_pass() {
+    local name=$1 pattern=$2
+    run
+    if [ "$status" -eq 0 ] && grep -Eq "$pattern" "$work/log" && [ -s "$work/report.txt" ]; then
+        record "$name" 0 "exit 0, log has /$pattern/"
+    else
+        record "$name" 1 "exit $status, want 0, /$pattern/ and a report"
     fi
 }
 
@@ -90,7 +113,7 @@ for offset in 0.005 -0.005; do
     delay=$(awk -v s="$setup" -v o="$offset" 'BEGIN { printf "%.3f", 2.0 + s + o }')
     sed -i "s/-max 2.0 \[get_ports Q\]/-max $delay [get_ports Q]/" "$work/in/timing_pair.sdc"
     if [ "$offset" = 0.005 ]; then
-        expect_verdict "2 setup slack 5 ps below zero" setup MISS
+        expect_fail "2 setup slack 5 ps below zero" 'FAIL tt: setup worst slack -0.005 ns, and no row misses:case:timing:timing_pair:tt:setup'
     else
         expect_verdict "2 setup slack 5 ps above zero" setup met
     fi
@@ -100,7 +123,7 @@ for offset in 0.005 -0.005; do
     delay=$(awk -v s="$hold" -v o="$offset" 'BEGIN { printf "%.3f", 0.5 - s - o }')
     sed -i "s/-min 0.5 \[get_ports D\]/-min $delay [get_ports D]/" "$work/in/timing_pair.sdc"
     if [ "$offset" = 0.005 ]; then
-        expect_verdict "3 hold slack 5 ps below zero" hold MISS
+        expect_fail "3 hold slack 5 ps below zero" 'FAIL tt: hold worst slack -0.005 ns, and no row misses:case:timing:timing_pair:tt:hold'
     else
         expect_verdict "3 hold slack 5 ps above zero" hold met
     fi
@@ -129,6 +152,96 @@ expect_fail "8 truncated Liberty" 'is not read cleanly'
 copy
 sed -i 's/\*D_NET stored/*D_NET unknown_net/' "$work/in/timing_pair.spef"
 expect_fail "9 parasitics of a net the netlist lacks" 'timing_pair.spef'
+
+# ---- timing gate ---------------------------------------------------------------
+
+# At 2.5 ns the 2 ns output delay leaves 0.5 ns for a clock-to-Q of about
+# 0.6 ns.
+copy
+sed -i 's/-period 10.0/-period 2.5/' "$work/in/timing_pair.sdc"
+expect_fail "16 period the pair cannot meet" 'FAIL tt: setup worst slack -[0-9.]+ ns'
+
+copy
+sed -i "s/-period 10.0/-period 2.5/" "$work/in/timing_pair.sdc"
+row "misses:case:timing:timing_pair:tt:setup  the case's own short period"
+expect_verdict "17 short period, row lists the miss" setup MISS
+
+copy
+sed -i 's/-period 10.0/-period 2.5/' "$work/in/timing_pair.sdc"
+corners="tt ss"
+row "misses:case:timing:timing_pair:ss:setup  a row of the other corner"
+expect_fail "18 short period, row of ss only" 'FAIL tt: setup worst slack -[0-9.]+ ns'
+corners=tt
+
+# The clock stays as a virtual clock, so the port delays still read, and the
+# RDFF_1 CLK pin is left without one.
+copy
+sed -i 's/-period 10.0 \[get_ports CLK\]/-period 10.0/' "$work/in/timing_pair.sdc"
+expect_fail "19 clock dropped from the CLK port" 'no_clock capture/CLK'
+
+copy
+echo 'create_clock -name FAST -period 5.0 -add [get_ports CLK]' >>"$work/in/timing_pair.sdc"
+expect_fail "20 two clocks on CLK" 'multiple_clock capture/CLK'
+
+copy
+sed -i 's/^endmodule$/    wire   ring;\n    INV_4 loop (.A(ring), .Y(ring), .VPWR(VPWR), .VSSV(VSSV), .VGND(VGND), .VPB(VPWR), .VNB(VGND));\nendmodule/' \
+    "$work/in/timing_pair.v"
+expect_fail "21 combinational loop" 'check_setup loops'
+
+copy
+sed -i '/^set_input_delay .*get_ports D\]$/d' "$work/in/timing_pair.sdc"
+expect_fail "22 D without an input delay" 'no_input_delay D'
+
+copy
+: >"$work/in/pending"
+expect_fail "23 pending without the RET row" 'FAIL tt: check_setup no_clock capture/RET, and no row'
+
+copy
+row "misses:case:timing:timing_pair:tt:hold  a row under which nothing fails"
+expect_fail "24 row for a met check" 'row misses:case:timing:timing_pair:tt:hold .* lists nothing that fails'
+
+copy
+row "misses:case:timing:timing_pair:no_clock:capture/D  a row under which nothing fails"
+expect_fail "25 row for a pin without a finding" 'row misses:case:timing:timing_pair:no_clock:capture/D .* lists nothing'
+
+copy
+row "misses:case:timing:timing_pair:tt:slack  an unknown check"
+expect_fail "26 row names an unknown check" 'pending:[0-9]+: timing row .* names the check .slack.'
+
+copy
+row "misses:case:timing:timing_pair:ff:setup  a corner this run does not time"
+expect_fail "27 row names a corner not run" "pending:[0-9]+: timing row .* names 'ff'"
+
+copy
+row "misses:case:timing:timing_pair:tt:setup"
+expect_fail "28 row without a reason" 'pending:[0-9]+: timing row .* gives no reason'
+
+copy
+row "misses:case:timing:timing_pair:setup  a row without its corner"
+expect_fail "29 row with two fields" 'pending:[0-9]+: timing row .* is neither'
+
+copy
+rm "$work/in/pending"
+expect_fail "30 pending list missing" 'pending: no such file'
+
+# The latch case holds ISOLAT_2 transparent as regfile4 does, so its enable has
+# no clock and its data pin is no endpoint until the rows list them, or until
+# the enable carries a clock.
+design=timing_latch
+copy
+expect_fail "31 latch enable held, no rows" 'no_clock isolate/FENCE'
+
+copy
+row "misses:case:timing:timing_latch:no_clock:isolate/FENCE  held transparent"
+row "misses:case:timing:timing_latch:unconstrained_endpoints:isolate/A  held transparent"
+expect_pass "32 latch enable held, rows list it" 'check_setup no_clock: 2 items, each listed'
+
+copy
+sed -i 's/^set_case_analysis 0 \[get_ports FENCE\]$/create_clock -name FENCE -period 10.0 -waveform {5.0 10.0} [get_ports FENCE]/' \
+    "$work/in/timing_latch.sdc"
+grep -q 'name FENCE' "$work/in/timing_latch.sdc" || abort "timing_latch.sdc: no FENCE line to replace"
+expect_pass "33 latch enable with a clock" 'check_setup no_clock: 1 items, each listed'
+design=timing_pair
 
 # ---- hand check ----------------------------------------------------------------
 
