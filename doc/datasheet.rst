@@ -1067,6 +1067,53 @@ report leaves out. KLayout streams the routed DEF with the cell GDS
 (``scripts/klayout/def_to_gds.py``), taking each cell from its GDS and
 checking that it holds the shapes of that GDS.
 
+Every step of ``make block`` fails on a warning, error or critical message in
+its output, and on any other line that says warning, error or critical,
+unless the message's id is accepted for that step.
+``scripts/openroad/block_step.tcl`` reads the step's whole log (``LOG``, the
+file that the Makefile writes) after the step's last command and before the
+step's database is renamed into place, so a message from any command, one on
+stderr and one without an id are all screened. A step that fails leaves
+neither its database nor the block's DEF, database, counts and parasitics.
+The accepted messages are listed in the following table.
+
+========  =====  ================================================================
+id        step   reason
+========  =====  ================================================================
+DRT-0349  route  OpenDB keeps each of the two ENCLOSURE statements of mcon and
+                 via to via4 in the technology LEF as an enclosure rule without
+                 a cut class, which TritonRoute skips. The router takes its vias
+                 from the same LEF's via definitions and rules, and the DRC of
+                 sign-off's routed check covers the enclosures.
+========  =====  ================================================================
+
+In ``make block`` the route step accepted 10 DRT-0349 lines, two for each of
+mcon, via, via2, via3 and via4, and no other step printed a warning. A real
+fault is never accepted, for example a tap, pin or via that a tool could not
+place or an unconnected net. ``tapcell`` drops a tap without a message
+(section 6.1), so this screen cannot see a missing tap. The test
+``tests/openroad/test_block_steps.sh`` runs copies of the steps on the
+committed netlist with the results of the following table.
+
+===================================================  ==============================
+case                                                 result
+===================================================  ==============================
+committed floorplan                                  passes
+core origin 0.23 um off the site grid                fails on IFP-0028
+``Warning:`` line without an id on stdout            fails
+``error:`` line without an id on stderr              fails
+INFO line that says error                            passes
+DRT-0349 in the floorplan step                       fails
+two warnings                                         fails, naming the first
+Tcl error in the step                                fails
+``LOG`` unset, or naming another file                fails
+route step of ``global_route`` and TritonRoute's     passes, 10 DRT-0349 accepted
+DRC check on the placed copy
+===================================================  ==============================
+
+Every failing case also leaves no database, where the case's earlier run had
+left one.
+
 The routed block of ``make plots`` is shown below.
 
 .. figure:: figures/regfile4.png
@@ -1096,12 +1143,70 @@ tt      tt_025C_1v80   7.005        0.286
 ss      ss_100C_1v60   6.431        0.158
 ======  =============  ===========  ============
 
-A negative slack prints as MISS in ``make check`` and does not stop the run.
+``make timing`` fails at a corner on a negative setup or hold slack and on
+every finding of OpenSTA's ``check_setup -verbose`` (a register or latch pin
+without a clock, an endpoint without a constraint, a port without a delay, a
+pin with two clocks, a combinational loop or a generated clock without a
+source), unless ``signoff/pending`` lists it. A slack is listed by a row
+``misses:case:timing:BLOCK:CORNER:CHECK``, with CHECK setup or hold, and the
+items of a finding by ``misses:case:timing:BLOCK:FINDING:PIN``, with FINDING
+the name of the ``check_setup`` option and PIN a glob. These rows are the
+project's own cases under ``misses:case:*`` and must give a reason. A row in
+another form, without a reason, with an unknown check or with a corner that
+``make timing`` does not run stops the run, and so does a row under which
+nothing fails. The supply ports VPWR, VSSV and VGND are inout ports of the
+netlist that carry no signal, and they are left out of the port delay and
+endpoint findings. The report ``build/block/regfile4/timing_CORNER.txt`` is
+written only by a run that passes.
+
+In ``make timing`` ``check_setup`` finds the items of the following table at
+tt and at ss, each listed in ``signoff/pending`` with its reason.
+
+=======================  ===================  ==================================================
+finding                  pins                 reason
+=======================  ===================  ==================================================
+no_clock                 RDFF_1 RET (4)       RET enters the ``clocked_on`` of RDFF_1
+                                              (CLK&!RET) but carries no clock, so the restore
+                                              from its falling edge to Q is not timed
+no_clock                 ISOLAT_2 FENCE (8)   the active-mode SDC holds FENCE at 0, so the
+                                              latches stay transparent
+unconstrained_endpoints  ISOLAT_2 A (8)       the setup and hold of A against the FENCE rise
+                                              belong to the power-down order, which no SDC
+                                              times yet
+=======================  ===================  ==================================================
+
+The rows are narrowed to these pins, so a latch enable of RLAT4 without a clock
+will fail the run when the latch words join the block.
+
 The test ``tests/openroad/test_block_timing.sh`` times one RDFF_1 driving one
 INV_4 and compares the setup and hold slack with a hand calculation from the
 Liberty tables (``tests/openroad/hand_slack.py``). They agree within 0.3 ps
 against a tolerance of 5 ps, and the other edge of each check lies 78 ps
-(setup) and 166 ps (hold) away.
+(setup) and 166 ps (hold) away. The same test runs the gate on copies of the
+pair and of a latch case, one RDFF_1 driving one ISOLAT_2, with the results
+of the following table.
+
+==================================================  ======================================
+case                                                result
+==================================================  ======================================
+setup or hold slack 5 ps below zero                 fails, naming the check
+setup or hold slack 5 ps above zero                 passes
+clock period of 2.5 ns                              fails on setup (-0.114 ns)
+2.5 ns with a row for tt setup                      passes, MISS printed
+2.5 ns with a row for ss setup only                 fails on tt setup
+clock taken off the CLK port                        fails on no_clock capture/CLK
+second clock on CLK                                 fails on multiple_clock capture/CLK
+INV_4 with its output on its input                  fails on loops
+D without an input delay                            fails on no_input_delay D
+pending list without the RET row                    fails on no_clock capture/RET
+row for a met check, or a pin without a finding     fails, the row lists nothing
+row with an unknown check, an unrun corner, no      refused with the file and line
+reason or two fields
+pending list missing                                fails
+latch with FENCE held at 0                          fails on no_clock isolate/FENCE
+the same with rows for FENCE and A                  passes
+latch with a clock on FENCE                         passes
+==================================================  ======================================
 
 6.4 Block DEF check
 -------------------
@@ -1249,6 +1354,12 @@ step                                            two cores (s)
 ``escrow handcheck``                            7
 ``make pins``                                   2
 ==============================================  =============
+
+The script tests of the block steps' message screen
+(``tests/openroad/test_block_steps.sh``) and of the timing gate
+(``tests/openroad/test_block_timing.sh``) came later. In three runs on two
+cores (``taskset -c 0,1``) of a shared machine they took 4.5 to 5.6 s and 7.2
+to 8.6 s.
 
 The register-file steps were timed with ``farm-bench --pin 0,1`` on two
 cores, as the median of three runs after one warm-up run, with the results in

@@ -130,15 +130,15 @@ proc clean {allowed args} {
 
 # ---- accepted messages ------------------------------------------------------------
 
-# Every warning, error or critical message in a step's output fails the step,
-# and so does any other line that says warning, error or critical, unless its
-# id is listed here with the steps that may print it.
+# Every warning, error or critical message in a step's output fails the step
+# unless its id is listed here with the steps that may print it, and so does
+# any line without an id that says warning, error or critical.
 #
 # DRT-0349: OpenDB keeps each of the two ENCLOSURE statements of mcon and via
 # to via4 in the kit's technology LEF as an enclosure rule without a cut
 # class, which TritonRoute does not read. Its vias come from the same LEF's
-# via definitions, and sign-off's DRC of the routed block checks the
-# enclosures.
+# via definitions and rules, and sign-off's DRC of the routed block checks
+# the enclosures.
 set accepted_messages {
     DRT-0349  route
 }
@@ -237,6 +237,7 @@ if {![file isfile $script]} {
     fail "$script: no such file"
 }
 if {[catch {source $script} message] == 1} {
+    puts $::errorInfo
     fail $message
 }
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# block_timing.tcl : worst setup and hold slack at one corner
+# block_timing.tcl : slack and constraint checks of a block at one corner
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] common.tcl]

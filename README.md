@@ -31,7 +31,8 @@ and run pin access on every cell in R0 and MX, and `make check` runs it too.
 `make block` places and routes the register file regfile4 with OpenROAD from
 `block/regfile4/` and streams it with KLayout into `build/block/regfile4/`.
 `make defcheck` runs the project's own check of its routed DEF, `make timing`
-reports the worst setup and hold slack at tt and ss with OpenSTA, and
+reports the worst setup and hold slack at tt and ss with OpenSTA and fails on
+a miss or a `check_setup` finding that `signoff/pending` does not list, and
 `make plots` draws `doc/figures/regfile4.png` from the GDS. `make check` runs
 the block, its DEF check and its timing after the characterised cells and
 before sign-off, whose routed check runs DRC and LVS on the block.
