@@ -110,7 +110,7 @@ block: cells
 	$(ESCROW) block $(BLOCK) --out $(BLOCK_OUT)
 	@for step in $(BLOCK_STEPS); do \
 	    start=$$(date +%s.%N); \
-	    STEP=$$step BLOCK=$(BLOCK) OUT_DIR=$(BLOCK_OUT) $(OPENROAD) -no_init -exit \
+	    STEP=$$step BLOCK=$(BLOCK) OUT_DIR=$(BLOCK_OUT) LOG=$(BLOCK_OUT)/$$step.log $(OPENROAD) -no_init -exit \
 	        scripts/openroad/block_step.tcl > $(BLOCK_OUT)/$$step.log 2>&1; \
 	    status=$$?; \
 	    grep '^block:' $(BLOCK_OUT)/$$step.log; \
@@ -128,12 +128,12 @@ block-netlist: escrow
 	$(ESCROW) block $(BLOCK)
 
 # OpenSTA with the committed Liberty of each corner, the SDC and the
-# parasitics of the global routes. A negative slack prints as a MISS and
-# does not stop the run.
+# parasitics of the global routes. A negative slack or a finding of
+# check_setup fails the run unless signoff/pending lists it.
 timing: block
 	@status=0; \
 	for corner in $(LIB_CORNERS); do \
-	    CORNER=$$corner LIBERTY=$$(ls lib/escrow_latch__$${corner}_*.lib) BLOCK=$(BLOCK) \
+	    CORNER=$$corner CORNERS="$(LIB_CORNERS)" LIBERTY=$$(ls lib/escrow_latch__$${corner}_*.lib) BLOCK=$(BLOCK) \
 	        $(STA) -no_init -exit scripts/openroad/block_timing.tcl > $(BLOCK_OUT)/timing_$$corner.log 2>&1 \
 	        || status=1; \
 	    grep '^timing:' $(BLOCK_OUT)/timing_$$corner.log; \
@@ -165,6 +165,7 @@ test: cells
 	bash tests/xor/test_xor.sh
 	bash tests/openroad/test_facts.sh
 	bash tests/openroad/test_pins.sh
+	bash tests/openroad/test_block_steps.sh
 	bash tests/openroad/test_block_antennas.sh
 	bash tests/openroad/test_block_timing.sh
 	bash tests/openroad/test_block_check.sh
