@@ -49,10 +49,10 @@ today. Items that are not built yet are on the pending list,
      - high
      - Each isolator input is driven by an INV_4 on VSSV, and HOLDP is used
        only on a primary output driven from VSSV with no isolator.
-     - The holdp rule of the block DEF check (``make defcheck`` in ``make
-       check``, datasheet section 6.4), with the cases
-       ``holdp_on_isolator.def`` and ``holdp_on_vgnd_output.def`` failing as
-       they must. The routed block has no HOLDP yet, and every ISOLAT_2 input
+     - The holdp rule of the block check on OpenROAD's database (``make
+       defcheck`` in ``make check``, datasheet section 6.4), with the cases
+       ``holdp_on_isolator.def`` and ``holdp_on_vgnd_output.def`` of
+       ``tests/openroad/test_block_check.sh`` failing as they must. The routed block has no HOLDP yet, and every ISOLAT_2 input
        in it is an INV_4 output on VSSV. The block standby current is not
        built yet (``escrow_latch:spec:block_*``).
    * - 3
@@ -64,9 +64,11 @@ today. Items that are not built yet are on the pending list,
        for one shared VSSV net.
      - Sign-off's routed check on regfile4, whose LVS matched 376 devices
        with one net each for VPWR, VSSV and VGND, ``check_power_grid`` for
-       each supply in the block's write step, and the supply rule of the
-       block DEF check, which found each supply one piece in the DEF's wiring
-       alone and fails the case ``supply_two_pieces.def``.
+       each supply in the block's write step and in the block check, and
+       the supply rule of the block check, which finds each supply one piece
+       in its special wiring alone with a rail or VGND track on every row,
+       and fails the cases ``supply_two_pieces.def``,
+       ``vgnd_named_twice.def`` and ``vpwr_rail_removed.def``.
    * - 4
      - A sign-off configuration with only the central cells cannot judge a
        block that also uses INV_4, BUF_8, CONB, HOLDP and SCP_4, and the locked
@@ -146,9 +148,10 @@ today. Items that are not built yet are on the pending list,
 
 The review also raised points that it could not show without simulation and
 left to the benches of the plan. One of them is built. tapcell drops a tap
-that would overlap a FIXED footer or SCP without a message, so regfile4 puts
-its power-cell columns clear of the tap sites, and sign-off's routed check
-found no DRC violation on the block.
+that would overlap a FIXED footer or SCP without a message, so ``escrow
+block`` computes tapcell's sites and refuses a power-cell column on one, and
+the taps rule of the block check counts the taps and measures the latch-up
+distance of every cell (case ``taps_dropped.def``).
 
 2. Second round
 ===============
@@ -287,3 +290,184 @@ which is listed in the following table.
        ``a_late_or_wrong_output_fails_the_run`` and
        ``held_output_limit_in_both_directions``, and sign-off's arcs check on
        ISOLAT_2 at tt and ss.
+
+4. Third round
+==============
+
+The plan changed after the landed cells were measured against runs made
+apart from the project's own: the margin search ramps its offsets in after
+retention, kit figures are simulated, the block check moves onto OpenROAD's
+database with a tap rule and antenna data, and a step for RDFF_1's delay and
+area joins the order. One reviewer read the changed plan and the issues drawn
+from it, and reported the five faults of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - A power-cycle bench copied from ``retention_isolat`` restores the
+       VSSV-domain data 10 ns after SLEEP_B rises. SRISO_2 has no FENCE and
+       reopens about 1 ns after SLEEP_B rises, so X follows the turned-over
+       input and a correct cell reads as lost at every corner.
+     - high
+     - The SRISO_2 bench restores the VSSV-domain inputs before SLEEP_B
+       rises, judges X against the stored value until then, and after wake
+       requires only that X follows A.
+     - Not built yet. SRISO_2 and its bench ``retention_sriso`` (rows
+       ``escrow_latch:spec:sriso_*`` and ``roadmap:cell:SRISO_2``).
+   * - 19
+     - ISOLAT_2 at tt holds to 732 mV. A probe at 750 mV ramped in over 1 us
+       passes 732 mV at 0.976 us and the latch flips there, before the
+       offsets are full and before VSSV moves. A rule that refuses such a
+       flip refuses every flipping probe, and the margin rows fail.
+     - high
+     - A flip during either ramp is a retention flip, and the offset and
+       VSSV at the flip are printed. Only a flip before the offset ramp
+       starts, with the sources at zero, is refused as a capture failure.
+     - MARGIN_TESTS
+   * - 20
+     - INV_4 A, ISOLAT_2 A and FOOTER_8 SLEEP_B were li1 from y 2.815 to
+       3.145 um above the VGND track. An mcon on track 8 (y 2.89 um) has a
+       met1 pad that reaches 0.095 um from the VGND track against the kit's
+       0.14 um, so a count of on-track access points counts a point that no
+       router can use.
+     - medium
+     - Only a via whose met1 pad clears the rails and the VGND track by the
+       met1 spacing counts. Tracks 6 and 8 hold wires but no via, and a pin
+       in the gap reaches track 9 or moves below the track.
+     - PINS_TESTS
+   * - 21
+     - Sign-off simulates only the library's own cells, and dfxtp_1's CLK to
+       Q delays at 0.1 ns and 5 fF are only 4.3% apart, so any tolerance
+       wide enough for the gap between the kit's Liberty and simulation also
+       passes swapped edges.
+     - medium
+     - A separate hand-written ngspice deck on the same extracted kit
+       netlist and models, within 2%, with each edge nearer its own value
+       than the other's.
+     - Not built yet. The kit comparison reads the kit's tt Liberty, and the
+       simulated kit figures are on the pending list
+       (``roadmap:study:kit_comparison``).
+   * - 22
+     - With RLAT4 in regfile4, WE[3:0] are primary inputs and the SDC
+       declares only CLK. OpenSTA then leaves every RLAT4 latch unclocked and
+       its D pins unconstrained, and a gate that fails only on a negative
+       slack passes whatever the D to WE timing is.
+     - medium
+     - The SDC declares every WE[i] as a clock with its edges stated against
+       CLK, and the timing gate also fails on an unclocked register or latch
+       pin and on an unconstrained endpoint (``check_setup``).
+     - The timing gate of ``make timing`` (datasheet section 6.3), with the
+       cases of ``tests/openroad/test_block_timing.sh``: a dropped clock, two
+       clocks on one port, a loop, a D pin without an input delay and a
+       latch whose enable has no clock all fail, as does a row of
+       ``signoff/pending`` under which nothing fails. RLAT4 is not in the
+       block yet, so no WE clock is declared. In regfile4 today the FENCE
+       pins of ISOLAT_2 and the RET pins of RDFF_1 have no clock and the A
+       pins of ISOLAT_2 are unconstrained, because they change only in the
+       power-down and power-up orders. They stand in ``signoff/pending``
+       under ``misses:case:timing:regfile4``.
+
+5. Repairs after the held-out block
+===================================
+
+A block of about 120 instances placed by OpenROAD at 68% to 88% use, in four
+orientations, routed and signed off like regfile4, and a read and probe of the
+code, found the faults of the following table in the project's own checks and
+views. Each is listed with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The DEF check passed a routed block with every footer three sites
+       right, one footer or a whole column deleted, a second PULSE_B net fed
+       by an INV_4, a second VGND entry holding a detached stripe, a row
+       without its VPWR rail, and footers over tap sites so that tapcell
+       placed 3 taps of 9.
+     - high
+     - The check runs on OpenROAD's database, with every column checked at
+       every row against the description, names given twice refused, every
+       special-wiring entry of a supply counted with a rail on every row and
+       ``check_power_grid`` beside it, and a taps rule that measures the
+       latch-up distance (LU.2, LU.3) of every cell. ``escrow block``
+       refuses a power-cell column on a tap site. The DEF reader is retired.
+     - ``tests/openroad/test_block_check.sh`` in ``make check``: the
+       seventeen earlier cases keep their results, and ``footers_shifted``,
+       ``footer_deleted``, ``footer_column_deleted``, ``pulse_named_twice``,
+       ``vgnd_named_twice``, ``vpwr_rail_removed`` and ``taps_dropped`` fail
+       their rules. ``taps_just_past`` (15.01 um) fails and
+       ``taps_just_under`` (14.57 um) passes, and the script runs ``escrow
+       block`` with a column one site clear of a tap site and on it.
+   * - R2
+     - A ``clean`` gate existed in the block step script, but no step called
+       it, so a warning such as a pin left unplaced passed.
+     - medium
+     - Each step's whole log is screened, and any warning, error or critical
+       message that is not on the accepted list (DRT-0349 in the route step,
+       with its reason) fails the step and removes its database.
+     - ``tests/openroad/test_block_steps.sh`` in ``make check``: a copied
+       floorplan with a planted warning, an untagged warning line, an error
+       on standard error and a Tcl error all fail.
+   * - R3
+     - ``make timing`` printed MISS for a negative slack and exited 0.
+     - medium
+     - A negative slack or a ``check_setup`` finding fails ``make timing``
+       and so ``make check``, unless a row of ``signoff/pending`` lists it
+       with its reason.
+     - ``tests/openroad/test_block_timing.sh``: a clock period that the pair
+       cannot meet and a copy that drops the clock both fail.
+   * - R4
+     - No LEF held ANTENNAGATEAREA or ANTENNADIFFAREA, so ``check_antennas``
+       reported no violation while it checked no gate.
+     - medium
+     - The LEF writer traces each signal pin through the drawn layers and
+       writes the gate area of an input and the diffusion area of an
+       output. ``check_antennas`` runs after detailed routing and fails on a
+       violation or on an input pin that it did not check.
+     - ``crates/library/tests/antenna.rs`` (INV_4 and RDFF_1 pins against
+       hand sums of W times L), ``crates/geometry/tests/antenna.rs`` and
+       ``tests/openroad/test_block_antennas.sh`` (a gate area made too small
+       fails the block, and deleted antenna data fails as unchecked pins).
+   * - R5
+     - Five signal pins could not hold a whole mcon on a met1 track, SCP_4
+       PULSE_B was 0.17 um wide, and RDFF_1's met1 covered 14 of its 16
+       tracks.
+     - medium
+     - PINS_FIX
+     - PINS_TESTS
+   * - R6
+     - The margin search applied its offsets from the start of the run, so
+       the published figure was the margin at the edge that closes the
+       latch, not in retention.
+     - medium
+     - MARGIN_FIX
+     - MARGIN_TESTS
+   * - R7
+     - The Monte Carlo accepted a draw with a lobe at or below zero, and 29
+       draws at 720 mV with one dead draw still gave a mean over sigma of
+       5.3 (9.9 among 100 draws).
+     - medium
+     - A draw with a lobe at or below zero fails its run, and the least
+       draw of each cell is an own row with the specification's 100 mV
+       margin floor.
+     - DEAD_TESTS
+   * - R8
+     - RDFF_1's Q tables held the whole energy of the clock edge that moves
+       Q while the CLK pin's own tables booked the clock's share again on
+       every edge.
+     - medium
+     - ENERGY_FIX
+     - ENERGY_TESTS
