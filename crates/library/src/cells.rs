@@ -118,6 +118,7 @@ pub fn footer_8() -> Result<CellView> {
     let pad_x = device.columns[FOOTER_GATE_COLUMN].centre().x;
     poly_contact(&mut cell, pad_x, GAP_CONTACT_Y);
     cell.pin("SLEEP_B", Layer::Li1, Rect::centred(pad_x, GAP_CONTACT_Y, 330, 330));
+    cell.pin("SLEEP_B", Layer::Li1, gap_pin_reach(pad_x));
 
     // via1 landing on the VGND track for the block's met2 strap
     let strap_x = device.columns[FOOTER_STRAP_COLUMN].centre().x;
@@ -146,7 +147,7 @@ pub const SCP_DEVICE: Mos = Mos {
 };
 const SCP_DIFF_Y: i64 = 3370;
 const SCP_BAR_Y: i64 = 2850;
-const SCP_GATE_COLUMN: usize = 1;
+const SCP_CONTACT_X: i64 = 300;
 const SCP_PLATE_TOP: i64 = 2670;
 
 pub fn scp_4() -> Result<CellView> {
@@ -180,10 +181,13 @@ pub fn scp_4() -> Result<CellView> {
     }
 
     // ---- gate ---------------------------------------------------------------
+    // The drain columns box in the gap between the source columns, so the
+    // bar is contacted on poly left of the device, 0.3 um from the cell edge
+    // to keep poly 0.105 um from it, and PULSE_B reaches track 9 there.
     let bar = gate_bar(&mut cell, &device.gates, SCP_BAR_Y);
-    let gate_x = device.columns[SCP_GATE_COLUMN].centre().x;
-    let pad = poly_contact(&mut cell, gate_x, bar.centre().y);
-    let pin = Rect::new(pad.x0, pad.y0 - 40, pad.x1, pad.y1);
+    let pad = poly_contact(&mut cell, SCP_CONTACT_X, bar.centre().y);
+    cell.rect(Layer::Poly, Rect::new(SCP_CONTACT_X, bar.centre().y - 135, bar.x0, bar.centre().y + 135));
+    let pin = Rect::new(column_x(0) - CT_1_SIZE / 2, pad.y0, pad.x1, GAP_TRACK_Y + CT_1_SIZE / 2);
     cell.pin("PULSE_B", Layer::Li1, pin);
 
     let mut ports = vec![port("PULSE_B", Direction::Input, Use::Signal)];

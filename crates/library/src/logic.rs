@@ -80,7 +80,10 @@ pub fn inv_4() -> Result<CellView> {
     poly_contact(&mut cell, pad_x, GAP_CONTACT_Y);
     poly(&mut cell, pad_x - 165, GAP_CONTACT_Y - 135, gate_x(&n, 1) + HALF_GATE, GAP_CONTACT_Y + 135);
 
+    // A reaches track 9 on the free grid line left of the source column.
     cell.pin("A", Layer::Li1, Rect::centred(pad_x, GAP_CONTACT_Y, 330, 330));
+    li(&mut cell, column_x(0) - HALF_LI, GAP_CONTACT_Y - 165, pad_x, GAP_CONTACT_Y + 165);
+    cell.pin("A", Layer::Li1, gap_pin_reach(column_x(0)));
     cell.pin("Y", Layer::Li1, Rect::new(drain.x0, GAP_CONTACT_Y - 165, drain.x1, p.columns[1].y0));
 
     let mut ports = vec![port("A", Direction::Input, Use::Signal), port("Y", Direction::Output, Use::Signal)];
@@ -134,8 +137,11 @@ pub fn isolat_2() -> Result<CellView> {
     }
 
     // ---- A: shared gate contacted in the gap --------------------------------
+    // A reaches track 9 over the bare stack column, clear of the VPWR tie at
+    // column 1.
     poly_contact(&mut cell, g(1), GAP_CONTACT_Y);
     cell.pin("A", Layer::Li1, Rect::centred(g(1), GAP_CONTACT_Y, 330, 330));
+    cell.pin("A", Layer::Li1, gap_pin_reach(c(2)));
 
     // ---- X: stub from the drain column out to the pin grid ------------------
     cell.pin("X", Layer::Li1, Rect::centred(g(6), GAP_CONTACT_Y, 630, 330));

@@ -28,8 +28,12 @@ const BELOW_HIGH: i64 = 900;
 const MID_LOW: i64 = 2000;
 const Z_Y: i64 = 2200;
 const C_JOG_Y: i64 = 3685;
-const ABOVE_LOW: i64 = 4350;
-const ABOVE_HIGH: i64 = 4830;
+// RET's pad stays 0.17 um above the n columns and holds an mcon on track 5.
+// The CB and C lines above the p-row lie on tracks 12 and 14, so that
+// track 13 between them stays free.
+const RET_Y: i64 = 1910;
+const ABOVE_LOW: i64 = track_y(12);
+const ABOVE_HIGH: i64 = track_y(14);
 
 // ---- device widths (nm), as in spice/RDFF_1.spice ----------------------------
 const WN: i64 = 420;
@@ -274,8 +278,8 @@ pub fn rdff_1() -> Result<CellView> {
     // ---- NOR2 inputs --------------------------------------------------------------
     // RET below the track, reached on met1 at m1; N1 in the gap above the
     // track, from j1 on met1.
-    poly_contact(&mut cell, nor_gates[0], MID_LOW);
-    cell.pin("RET", Layer::Li1, Rect::centred(col(2), MID_LOW, 330, 330));
+    poly_contact(&mut cell, nor_gates[0], RET_Y);
+    cell.pin("RET", Layer::Li1, Rect::centred(col(2), RET_Y, 330, 330));
     poly_contact(&mut cell, nor_gates[1], GAP_CONTACT_Y);
     met1_run(&mut cell, &[nor_gates[1], c(0)], GAP_CONTACT_Y);
 

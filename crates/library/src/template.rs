@@ -38,6 +38,12 @@ pub const SWAP_WELL: (i64, i64) = (3290, 5250);
 // p-row above it sit in the gap between track and well.
 pub const GAP_CONTACT_Y: i64 = 2980;
 
+// Horizontal met1 tracks lie at y = 0.17 + 0.34 k. A via pad on track 6 or 8
+// comes within 0.095 um of the VGND track, so a pin in the gap above the track
+// takes its mcon on track 9.
+pub const TRACK_OFFSET: i64 = 170;
+pub const GAP_TRACK_Y: i64 = track_y(9);
+
 pub const VSSV_CENTRE: i64 = 0;
 pub const VPWR_CENTRE: i64 = CELL_HEIGHT;
 pub const VGND_CENTRE: i64 = (VGND_TRACK.0 + VGND_TRACK.1) / 2;
@@ -48,6 +54,16 @@ pub fn site() -> Site {
 
 pub fn column_x(index: i64) -> i64 {
     LI_GRID_OFFSET + index * SITE_WIDTH
+}
+
+pub const fn track_y(index: i64) -> i64 {
+    TRACK_OFFSET + index * TRACK_PITCH
+}
+
+// li1 one contact wide at x from the bottom of a gap pin's pad up to the top
+// of an mcon on track 9.
+pub fn gap_pin_reach(x: i64) -> Rect {
+    Rect::new(x - HALF_LI, GAP_CONTACT_Y - 165, x + HALF_LI, GAP_TRACK_Y + HALF_LI)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
