@@ -67,6 +67,28 @@ foreach master $masters {
         fail "[$master getName] is not on $site_name"
     }
     set row_width [expr {$row_width + [$master getWidth]}]
+
+    # The on-track count takes the rails and the VGND track from these pins.
+    lassign [$master getOrigin] origin_x origin_y
+    if {$origin_x != 0 || $origin_y != 0} {
+        fail "[$master getName] has its origin at $origin_x $origin_y, not 0 0"
+    }
+    foreach name {VPWR VSSV VGND} {
+        set mterm [$master findMTerm $name]
+        set found 0
+        if {$mterm ne "NULL"} {
+            foreach mpin [$mterm getMPins] {
+                foreach box [$mpin getGeometry] {
+                    if {[$box getTechLayer] ne "NULL" && [[$box getTechLayer] getName] eq "met1"} {
+                        set found 1
+                    }
+                }
+            }
+        }
+        if {!$found} {
+            fail "[$master getName] has no met1 shape of $name"
+        }
+    }
 }
 
 set chip  [odb::dbChip_create $db $tech]

@@ -23,6 +23,30 @@ MACRO BLOCKED_1
                 RECT 0.145 2.815 0.315 3.145 ;
         END
     END A
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met1 ;
+                RECT 0 5.2 0.92 5.68 ;
+        END
+    END VPWR
+    PIN VSSV
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 0.92 0.24 ;
+        END
+    END VSSV
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.42 0.92 2.68 ;
+        END
+    END VGND
     OBS
         LAYER met1 ;
             RECT 0 0 0.92 5.44 ;

@@ -147,7 +147,7 @@ pub const SCP_DEVICE: Mos = Mos {
 };
 const SCP_DIFF_Y: i64 = 3370;
 const SCP_BAR_Y: i64 = 2850;
-const SCP_CONTACT_X: i64 = 300;
+const SCP_CONTACT_X: i64 = 330;
 const SCP_PLATE_TOP: i64 = 2670;
 
 pub fn scp_4() -> Result<CellView> {
@@ -182,8 +182,9 @@ pub fn scp_4() -> Result<CellView> {
 
     // ---- gate ---------------------------------------------------------------
     // The drain columns box in the gap between the source columns, so the
-    // bar is contacted on poly left of the device, 0.3 um from the cell edge
-    // to keep poly 0.105 um from it, and PULSE_B reaches track 9 there.
+    // bar is contacted on poly left of the device, and PULSE_B reaches track
+    // 9 there. The contact sits 0.33 um from the cell edge, so that its npc
+    // keeps npc.2 spacing to the same contact of a flipped neighbour.
     let bar = gate_bar(&mut cell, &device.gates, SCP_BAR_Y);
     let pad = poly_contact(&mut cell, SCP_CONTACT_X, bar.centre().y);
     cell.rect(Layer::Poly, Rect::new(SCP_CONTACT_X, bar.centre().y - 135, bar.x0, bar.centre().y + 135));

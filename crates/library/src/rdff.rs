@@ -29,10 +29,11 @@ const MID_LOW: i64 = 2000;
 const Z_Y: i64 = 2200;
 const C_JOG_Y: i64 = 3685;
 // RET's pad stays 0.17 um above the n columns and holds an mcon on track 5.
-// The CB and C lines above the p-row lie on tracks 12 and 14, so that
-// track 13 between them stays free.
+// The C line above the p-row lies on track 14 and the CB line 10 nm above
+// track 12, which keeps its contacts 0.235 um from the p-diffusion
+// (licon.9 + psdm.5a) and leaves track 13 between the two lines free.
 const RET_Y: i64 = 1910;
-const ABOVE_LOW: i64 = track_y(12);
+const ABOVE_LOW: i64 = track_y(12) + 10;
 const ABOVE_HIGH: i64 = track_y(14);
 
 // ---- device widths (nm), as in spice/RDFF_1.spice ----------------------------
