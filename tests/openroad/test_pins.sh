@@ -76,7 +76,7 @@ expect_fail "2 site LEF with CLASS CORE;" 'escrow_latch_site.lef.*LEFPARS-1'
 
 copy
 cp "$cases/pins_blocked.lef" "$work/lef/"
-expect_fail "3 pin under met1 obstruction" 'BLOCKED_1 R0 A has no access point'
+expect_fail "3 pin under met1 obstruction" 'No access point for BLOCKED_1'
 
 copy
 sed -i 's/LAYER li1 ;/LAYER li9 ;/' "$work/lef/INV_4.lef"
