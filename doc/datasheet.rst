@@ -46,7 +46,14 @@ p implant   psdm   2.91         5.63
 
 The VGND track is 0.26 um wide because a via1 needs that much met1 to meet its
 enclosure rule (via.4a). Signal pins are on li1 on the vertical grid
-x = 0.23 + 0.46 k. The n-well overhangs both cell edges by 0.19 um. Rail mcons
+x = 0.23 + 0.46 k. Horizontal met1 tracks lie at y = 0.17 + 0.34 k, and
+because 5.44 um is a multiple of 0.34 um they stay on that grid in MX rows.
+Every signal pin holds at least one whole mcon centred on a met1 track whose
+via pad (0.29 by 0.23 um, from the met1 enclosure of mcon of 0.06 and
+0.03 um) keeps the met1 spacing of 0.14 um to the rails and the VGND track.
+Tracks 6 and 8 beside the VGND track carry a minimum wire but no via pad,
+which would come within 0.095 um of the track, so a pin in the gap above the
+track reaches track 9. The n-well overhangs both cell edges by 0.19 um. Rail mcons
 are kept on the same grid x = 0.23 + 0.46 k to make the cuts of mirrored rows
 coincide.
 
@@ -150,9 +157,12 @@ The nfets of the VSSV domain lie between x = 2.53 and 5.29 um, and every
 other nfet is in the VGND domain. C runs on li1 below the n-row and on met1
 above the p-row, joined by an li1 spine at x = 2.07 um. CB runs on met1 above
 the p-row, and each n gate of phase CB is joined to the p gate of phase CB
-beside it by poly through the middle of the cell. The master and
-slave feedback nodes cross on li1 below the n-row and in the gap above the
-VGND track. The cell has the following ports.
+beside it by poly through the middle of the cell. Above the p-row the C line
+lies on met1 track 14 and the CB line 10 nm above track 12, which keeps CB's
+poly contacts 0.235 um from the p-diffusion (licon.9 with psdm.5a), so track 13
+between them stays free. The master and slave feedback nodes cross on li1
+below the n-row and in the gap above the VGND track. The cell has the
+following ports.
 
 =======  =========  ===========  ===========================================
 pin      direction  layer        function
@@ -240,7 +250,10 @@ SLEEP_B is high. The keeper changes none of these attributes. It adds about
 
 SCP_4 is the sleep charge pump, with 5 licons per source and drain column. Its
 sources are on VPWR, and its drains reach VSSV on an li1 plate that runs under
-the VGND track. The cell has the following ports.
+the VGND track. The drain columns enclose the gap between the source columns,
+so the gate bar is contacted on poly left of the device, where PULSE_B
+reaches met1 track 9 on the grid line x = 0.23 um. The cell has the following
+ports.
 
 =======  =========  ===========  ===========================================
 pin      direction  layer        function
@@ -902,27 +915,62 @@ the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), the site LEF and every
 cell LEF in ``lef/``, and fails on any warning or error of the LEF reader. It
 places all cells abutted in a one-row floorplan on ``escrow_latch_site``, first
 all in R0 and then all in MX, gives each signal pin its own net, and runs
-TritonRoute's pin access with met1 to met5 as routing layers. It fails when a
-signal pin has no access point and on any warning but DRT-0349, which reports
-the kit's LEF58_ENCLOSURE rules that TritonRoute skips. The counts go to
-``build/pins/access_points.txt``, and the run of ``make pins`` gave the
-following access points per pin.
+TritonRoute's pin access with met1 to met5 as routing layers. It fails on any
+warning but DRT-0349, which reports the kit's LEF58_ENCLOSURE rules that
+TritonRoute skips.
 
-========  =======  ====  ====
-cell      pin      R0    MX
-========  =======  ====  ====
-FOOTER_8  SLEEP_B  6     6
-INV_4     A        6     6
-INV_4     Y        10    10
-ISOLAT_2  A        6     6
-ISOLAT_2  FENCE    4     4
-ISOLAT_2  X        3     3
-RDFF_1    CLK      12    12
-RDFF_1    D        12    12
-RDFF_1    Q        6     6
-RDFF_1    RET      5     5
-SCP_4     PULSE_B  3     3
-========  =======  ====  ====
+Of the access points that TritonRoute keeps, a point is counted as on track
+when it lies on a met1 track of the row, when the pin's own li1 holds the whole
+mcon of a li1 to met1 via of the kit centred there, and when that via's met1
+pad keeps the met1 spacing to every met1 shape of the cell's VPWR, VSSV and
+VGND pins in the LEF. Any of the kit's vias may be the one, because OpenROAD
+does not give the vias that TritonRoute kept for a point to its Tcl or Python
+interface. The run fails when a signal pin has no access point or no on-track
+point in R0 or MX, and when a cell has no met1 shape of VPWR, VSSV or VGND.
+The counts go to ``build/pins/access_points.txt``. The run of ``make pins`` on
+this revision of the library gave the following access points per pin,
+the same in R0 and MX.
+
+========  =======  ======  ========
+cell      pin      points  on track
+========  =======  ======  ========
+FOOTER_8  SLEEP_B  4       1
+INV_4     A        3       1
+INV_4     Y        10      10
+ISOLAT_2  A        3       1
+ISOLAT_2  FENCE    4       2
+ISOLAT_2  X        3       3
+RDFF_1    CLK      12      3
+RDFF_1    D        12      3
+RDFF_1    Q        6       5
+RDFF_1    RET      4       3
+SCP_4     PULSE_B  7       3
+========  =======  ======  ========
+
+The same run counts the free met1 tracks of each cell, the horizontal tracks on
+which a minimum met1 wire across the whole cell keeps the met1 spacing to all
+of the cell's met1 in the LEF, pins and obstructions alike. Tracks 0 and 15
+lie under the rails and track 7 is the VGND track, so no cell has more than 13.
+The counts are the same in R0 and MX and are listed in the following table.
+
+========  ===========
+cell      free tracks
+========  ===========
+FILL_1    13
+FOOTER_8  7
+INV_4     13
+ISOLAT_2  7
+RDFF_1    3
+SCP_4     7
+TAP       13
+========  ===========
+
+RDFF_1 keeps tracks 10, 11 and 13 free, against 10 and 11 before its pins and
+lines above the p-row moved. Its remaining met1 carries what li1 cannot. The
+VSSV straps at x = 2.99 and 4.83 um cross the C line on li1 below the n-row,
+the VGND strap at x = 0.69 um leaves li1 beside RET's contact free, N1 crosses
+the C spine in the gap above the VGND track, and C and CB above the p-row
+cross each other and the VPWR ties.
 
 6. Register file
 ================
