@@ -188,8 +188,8 @@ pub fn scp_4() -> Result<CellView> {
     let bar = gate_bar(&mut cell, &device.gates, SCP_BAR_Y);
     let pad = poly_contact(&mut cell, SCP_CONTACT_X, bar.centre().y);
     cell.rect(Layer::Poly, Rect::new(SCP_CONTACT_X, bar.centre().y - 135, bar.x0, bar.centre().y + 135));
-    let pin = Rect::new(column_x(0) - CT_1_SIZE / 2, pad.y0, pad.x1, GAP_TRACK_Y + CT_1_SIZE / 2);
-    cell.pin("PULSE_B", Layer::Li1, pin);
+    let reach = gap_pin_reach(column_x(0));
+    cell.pin("PULSE_B", Layer::Li1, Rect::new(reach.x0, pad.y0, reach.x1, reach.y1));
 
     let mut ports = vec![port("PULSE_B", Direction::Input, Use::Signal)];
     ports.extend(supply_ports(true));

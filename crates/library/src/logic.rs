@@ -141,7 +141,7 @@ pub fn isolat_2() -> Result<CellView> {
     // column 1.
     poly_contact(&mut cell, g(1), GAP_CONTACT_Y);
     cell.pin("A", Layer::Li1, Rect::centred(g(1), GAP_CONTACT_Y, 330, 330));
-    cell.pin("A", Layer::Li1, gap_pin_reach(c(2)));
+    cell.rect(Layer::Li1, gap_pin_reach(c(2)));
 
     // ---- X: stub from the drain column out to the pin grid ------------------
     cell.pin("X", Layer::Li1, Rect::centred(g(6), GAP_CONTACT_Y, 630, 330));
