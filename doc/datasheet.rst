@@ -944,7 +944,7 @@ RDFF_1    CLK      12      3
 RDFF_1    D        12      3
 RDFF_1    Q        6       5
 RDFF_1    RET      4       3
-SCP_4     PULSE_B  7       3
+SCP_4     PULSE_B  6       1
 ========  =======  ======  ========
 
 The same run counts the free met1 tracks of each cell, the horizontal tracks on
