@@ -341,7 +341,12 @@ from it, and reported the five faults of the following table.
      - Only a via whose met1 pad clears the rails and the VGND track by the
        met1 spacing counts. Tracks 6 and 8 hold wires but no via, and a pin
        in the gap reaches track 9 or moves below the track.
-     - PINS_TESTS
+     - ``make pins`` in ``make check`` prints the on-track access points
+       of every pin in R0 and MX and fails a pin with none, and
+       ``tests/openroad/test_pins.sh`` covers the rule: a pin 0.01 um below
+       track 9 fails and 0.01 um above passes, a pad on track 8 beside the
+       VGND track fails, and a pad exactly 0.14 um from the track passes
+       where 0.13 um fails.
    * - 21
      - Sign-off simulates only the library's own cells, and dfxtp_1's CLK to
        Q delays at 0.1 ns and 5 fF are only 4.3% apart, so any tolerance
@@ -446,8 +451,18 @@ views. Each is listed with its fix and the test that covers it.
        PULSE_B was 0.17 um wide, and RDFF_1's met1 covered 14 of its 16
        tracks.
      - medium
-     - PINS_FIX
-     - PINS_TESTS
+     - INV_4 A, ISOLAT_2 A and FOOTER_8 SLEEP_B reach track 9 on li1, RDFF_1
+       RET holds an mcon on track 5, and SCP_4 PULSE_B sits on its li1 grid
+       line with its poly contact beside the device. RDFF_1's C and CB lines
+       moved to free track 13, so 3 of its 16 met1 tracks are free. More
+       needs the two-tier layout of the plan's RDFF_1 step.
+     - ``make pins`` in ``make check`` prints the on-track access points
+       of every pin in R0 and MX and fails a pin with none, and
+       ``tests/openroad/test_pins.sh`` covers the rule: a pin 0.01 um below
+       track 9 fails and 0.01 um above passes, a pad on track 8 beside the
+       VGND track fails, and a pad exactly 0.14 um from the track passes
+       where 0.13 um fails. Two further cases count
+       the free met1 tracks of INV_4 under planted obstructions.
    * - R6
      - The margin search applied its offsets from the start of the run, so
        the published figure was the margin at the edge that closes the
