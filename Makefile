@@ -18,7 +18,7 @@ LIB_CORNERS   := tt ss
 NETLISTS      ?= build/extracted
 
 .PHONY: all escrow cells views sweeps xor pins test signoff handcheck pending check clean \
-        extract characterize liberty model-views block block-netlist timing plots
+        extract characterize liberty power model-views block block-netlist timing plots
 
 all: cells
 
@@ -56,6 +56,11 @@ liberty: extract
 	$(MAKE) --no-print-directory characterize
 	$(ESCROW) liberty --out build/lib
 	$(ESCROW) verilog --out build/verilog
+
+# OpenSTA's report_power of RDFF_1 and ISOLAT_2 on the Liberty just written,
+# against an ngspice transient of the same sequence on the extracted netlist.
+power: liberty
+	bash tests/openroad/test_power.sh
 
 # Committed Liberty and Verilog are refreshed only here, as the LEF is by views.
 model-views: liberty
@@ -178,7 +183,7 @@ pending:
 
 # Sign-off decides. The pending list and the hand checks are printed either
 # way. The routed block follows the characterised cells.
-check: test xor pins liberty block defcheck timing
+check: test xor pins liberty power block defcheck timing
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -7,7 +7,8 @@ use std::fmt::Write;
 use geometry::lef::{Direction, Port, Use};
 
 use crate::corners::Corner;
-use crate::result::{Arc, CellResult, Constraint};
+use crate::measure::Edge;
+use crate::result::{Arc, CellResult, Constraint, InputPin};
 use crate::{error, Result};
 
 // ---- cells ------------------------------------------------------------------------
@@ -312,6 +313,46 @@ fn constraint(out: &mut Out, constraint: &Constraint) {
     out.close();
 }
 
+// ---- energy booking ---------------------------------------------------------------
+
+// The related pin's edge that moves the output up and down, as OpenSTA picks
+// the related pin's slew for an internal_power group of the output.
+pub fn causing_edges(arc: &Arc) -> Result<(Edge, Edge)> {
+    match (arc.timing_type.as_str(), arc.timing_sense.as_str()) {
+        ("rising_edge", _) => Ok((Edge::Rise, Edge::Rise)),
+        ("falling_edge", _) => Ok((Edge::Fall, Edge::Fall)),
+        ("combinational", "positive_unate") => Ok((Edge::Rise, Edge::Fall)),
+        ("combinational", "negative_unate") => Ok((Edge::Fall, Edge::Rise)),
+        (kind, sense) => error(format!("{}->{}: no related edge is known for a {sense} {kind} arc", arc.from, arc.to)),
+    }
+}
+
+// An input pin's own table carries no condition, so OpenSTA books it on
+// every edge of the pin, and adds the output's table on the edges that move
+// the output. The output's tables therefore hold the whole edge less the
+// pin's own energy at the same slew, so that each joule is booked once.
+pub fn booked(arc: &Arc, pins: &[InputPin]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+    let tag = format!("{}->{}", arc.from, arc.to);
+    let Some(pin) = pins.iter().find(|p| p.name == arc.from) else {
+        return error(format!("{tag}: no figures of the related pin {}", arc.from));
+    };
+    let own = |edge: Edge| match edge {
+        Edge::Rise => &pin.rise_energy,
+        Edge::Fall => &pin.fall_energy,
+    };
+    let less = |table: &[Vec<f64>], share: &[f64]| -> Result<Vec<Vec<f64>>> {
+        if share.is_empty() {
+            return Ok(table.to_vec());
+        }
+        if share.len() != table.len() {
+            return error(format!("{tag}: pin {} has {} energies for {} slews", pin.name, share.len(), table.len()));
+        }
+        Ok(table.iter().zip(share).map(|(row, part)| row.iter().map(|value| value - part).collect()).collect())
+    };
+    let (rise, fall) = causing_edges(arc)?;
+    Ok((less(&arc.rise_energy, own(rise))?, less(&arc.fall_energy, own(fall))?))
+}
+
 fn needs(result: &CellResult, pin: &str, related: &str, kind: &str, what: &str) -> Result<()> {
     if !result.constraints.iter().any(|c| c.timing_type == kind && c.pin == pin && c.related == related) {
         return error(format!("{} {}: the {what} has no {kind} of {pin} against {related}", result.cell, result.corner));
@@ -436,13 +477,14 @@ fn logic_cell(out: &mut Out, facts: &CellFacts, role: Role, result: &CellResult)
         timing(out, arc, result);
     }
     for arc in &result.arcs {
+        let (rise, fall) = booked(arc, &result.pins).map_err(|e| crate::Error(format!("{} {}: {}", result.cell, result.corner, e.0)))?;
         out.open("internal_power ()");
         out.quoted("related_pin", &arc.from);
         if !arc.when.is_empty() {
             out.quoted("when", &arc.when);
         }
-        out.table("rise_power", "energy_7x7", &result.slews, Some(&result.loads), &arc.rise_energy);
-        out.table("fall_power", "energy_7x7", &result.slews, Some(&result.loads), &arc.fall_energy);
+        out.table("rise_power", "energy_7x7", &result.slews, Some(&result.loads), &rise);
+        out.table("fall_power", "energy_7x7", &result.slews, Some(&result.loads), &fall);
         out.close();
     }
     out.close();
@@ -776,6 +818,71 @@ pub mod tests {
         assert!(CellResult::parse(&text, "ISOLAT_2.toml").is_ok());
         let message = CellResult::parse(&text.replace("[[constraints]]", "[[constraint]]"), "ISOLAT_2.toml").unwrap_err().0;
         assert!(message.starts_with("ISOLAT_2.toml: ") && message.contains("unknown field `constraint`"), "{message}");
+    }
+
+    fn near(table: &[Vec<f64>], expected: &[[f64; 2]; 2]) -> bool {
+        table.len() == 2 && table.iter().zip(expected).all(|(row, want)| row.len() == 2 && row.iter().zip(want).all(|(a, b)| (a - b).abs() < 1e-12))
+    }
+
+    fn energies(pin: &mut InputPin, rise: [f64; 2], fall: [f64; 2]) {
+        pin.rise_energy = rise.to_vec();
+        pin.fall_energy = fall.to_vec();
+    }
+
+    // The sample's output tables are 5, 10, 15, 20 fJ rising and -1, -2, -3,
+    // -4 fJ falling. Rise and fall energies of each pin differ, so a swapped
+    // edge shows.
+    #[test]
+    fn an_output_books_its_edge_less_the_related_pins_own_energy() {
+        let mut flop = flop();
+        energies(&mut flop.pins[0], [0.002, 0.004], [0.007, 0.009]);
+        energies(&mut flop.pins[1], [-0.003, -0.005], [0.001, 0.002]);
+        let (rise, fall) = booked(&flop.arcs[0], &flop.pins).unwrap();
+        assert!(near(&rise, &[[0.003, 0.008], [0.011, 0.016]]), "{rise:?}");
+        assert!(near(&fall, &[[-0.003, -0.004], [-0.007, -0.008]]), "{fall:?}");
+        let (rise, fall) = booked(&flop.arcs[1], &flop.pins).unwrap();
+        assert!(near(&rise, &[[0.004, 0.009], [0.013, 0.018]]), "{rise:?}");
+        assert!(near(&fall, &[[-0.002, -0.003], [-0.005, -0.006]]), "{fall:?}");
+
+        let mut isolator = results().remove(0);
+        energies(&mut isolator.pins[0], [-0.003, -0.004], [0.002, 0.001]);
+        let (rise, fall) = booked(&isolator.arcs[0], &isolator.pins).unwrap();
+        assert!(near(&rise, &[[0.008, 0.013], [0.019, 0.024]]), "{rise:?}");
+        assert!(near(&fall, &[[-0.003, -0.004], [-0.004, -0.005]]), "{fall:?}");
+
+        let mut inverter = sample();
+        let whole = booked(&inverter.arcs[0], &inverter.pins).unwrap();
+        assert_eq!(whole, (inverter.arcs[0].rise_energy.clone(), inverter.arcs[0].fall_energy.clone()));
+        energies(&mut inverter.pins[0], [0.001, 0.002], [0.003, 0.004]);
+        let (rise, fall) = booked(&inverter.arcs[0], &inverter.pins).unwrap();
+        assert!(near(&rise, &[[0.002, 0.007], [0.011, 0.016]]), "{rise:?}");
+        assert!(near(&fall, &[[-0.002, -0.003], [-0.005, -0.006]]), "{fall:?}");
+    }
+
+    #[test]
+    fn an_arc_without_a_known_related_edge_or_pin_fails() {
+        let mut flop = flop();
+        let mut unknown = flop.arcs[0].clone();
+        unknown.timing_type = "combinational".into();
+        assert!(booked(&unknown, &flop.pins).unwrap_err().0.contains("no related edge is known for a non_unate combinational arc"));
+        let mut stray = flop.arcs[0].clone();
+        stray.from = "SE".into();
+        assert!(booked(&stray, &flop.pins).unwrap_err().0.contains("no figures of the related pin SE"));
+        flop.pins[0].rise_energy = vec![0.001, 0.002, 0.003];
+        assert!(booked(&flop.arcs[0], &flop.pins).unwrap_err().0.contains("pin CLK has 3 energies for 2 slews"));
+    }
+
+    #[test]
+    fn the_clock_share_is_left_on_the_clock_pin() {
+        let mut results = results();
+        energies(&mut results[1].pins[0], [0.002, 0.004], [0.007, 0.009]);
+        let text = write(&corner(), &results).unwrap();
+        let cell = cell_text(&text, "RDFF_1");
+        assert!(pin_text(cell, "CLK").contains("values (\"0.0020000, 0.0040000\");"));
+        assert!(pin_text(cell, "CLK").contains("values (\"0.0070000, 0.0090000\");"));
+        let output = pin_text(cell, "Q");
+        let clocked = &output[output.find("related_pin : \"CLK\";\n                rise_power").unwrap()..];
+        assert!(clocked.contains("values (\"0.0030000, 0.0080000\", \\\n        \"0.0110000, 0.0160000\");"), "{clocked}");
     }
 
     #[test]

@@ -53,6 +53,8 @@ pub struct Arc {
     #[serde(default)]
     pub when: String,
     // Tables over [slew][load] of the output's rising and falling edges.
+    // The energies are those of the whole edge, of which the Liberty writer
+    // books on the output only what the related pin's own table leaves out.
     pub cell_rise: Vec<Vec<f64>>,
     pub cell_fall: Vec<Vec<f64>>,
     pub rise_transition: Vec<Vec<f64>>,
