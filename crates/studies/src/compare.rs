@@ -294,12 +294,13 @@ pub fn report(pair: &Pair, corner: &Corner, sources: &Sources, rows: &[Row]) -> 
     writeln!(
         text,
         "Each figure is the largest over the library's groups that match (timing by related pin and type, \
-internal_power by related pin). An edge of {clock} that leaves {output} still is booked on the {clock} pin, and \
-its row adds rise_power and fall_power. An edge that moves {output} is booked on {output} against {clock}. The \
-project takes the load's whole C V^2 from the supply energy of a rising {output} edge and nothing from a falling \
-one. The kit's output tables rise and fall with the load by about half of C V^2 each, so the kit takes half of \
-C V^2 from each edge. Only the sum of rise_power and fall_power, the internal energy of one rising and one \
-falling {output} edge, is alike in both libraries, and that sum is the row."
+internal_power by related pin). The {clock} pin's own table is booked on every edge of {clock}, and its row adds \
+rise_power and fall_power. An edge that moves {output} also books the table of {output} against {clock}, which \
+holds only what that edge costs beyond the {clock} pin's own share. The project takes the load's whole C V^2 \
+from the supply energy of a rising {output} edge and nothing from a falling one. The kit's output tables rise \
+and fall with the load by about half of C V^2 each, so the kit takes half of C V^2 from each edge. Only the sum \
+of rise_power and fall_power, the internal energy of one rising and one falling {output} edge, is alike in both \
+libraries, and that sum is the row."
     )
     .ok();
     writeln!(
