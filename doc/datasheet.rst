@@ -640,8 +640,10 @@ project lowered gmin everywhere.
 
 RDFF_1 against sky130_fd_sc_hd__dfxtp_1 gave the following figures in
 ``escrow compare RDFF_1``, on the Liberty and extracted netlists of this
-revision. The ratio is project over kit, and none is given where the signs
-differ.
+revision. The two energy rows of the output against the clock, here and for
+ISOLAT_2, come from the run of ``escrow compare`` on the Liberty that books
+each joule once (section 4.1), and the other rows were unchanged in that run.
+The ratio is project over kit, and none is given where the signs differ.
 
 =================================  ====  ======  =====  =====
 figure                             unit  RDFF_1  kit    ratio
@@ -657,7 +659,7 @@ hold, D rising                     ps    214     -35    none
 hold, D falling                    ps    48      -64    none
 CLK capacitance                    fF    1.91    1.79   1.07
 CLK rise + fall energy, Q still    fJ    57.1    39.8   1.43
-CLK energy, Q rise + fall          fJ    94.9    38.5   2.47
+CLK energy, Q rise + fall          fJ    41.0    38.5   1.07
 leakage, mean of 16 and 8 states   pW    15.0    15.3   0.99
 leakage, largest state             pW    21.5    20.5   1.05
 =================================  ====  ======  =====  =====
@@ -688,7 +690,7 @@ hold, A rising                     ps    -88       23     none
 hold, A falling                    ps    -272      -209   1.30
 FENCE capacitance                  fF    5.17      1.65   3.13
 FENCE rise + fall energy, X still  fJ    14.1      25.0   0.56
-FENCE energy, X rise + fall        fJ    85.3      35.9   2.37
+FENCE energy, X rise + fall        fJ    57.6      35.9   1.60
 leakage, mean of 6 states          pW    7.80      7.68   1.02
 leakage, largest state             pW    11.2      8.18   1.37
 =================================  ====  ========  =====  =====
@@ -1262,6 +1264,10 @@ step                                            two cores (s)
 ``escrow handcheck``                            7
 ``make pins``                                   2
 ==============================================  =============
+
+The report_power test ``tests/openroad/test_power.sh`` (``make power``) took
+31 s on two cores (``taskset -c 0,1``, one run on a shared machine), most of
+it in the two transients.
 
 The register-file steps were timed with ``farm-bench --pin 0,1`` on two
 cores, as the median of three runs after one warm-up run, with the results in
