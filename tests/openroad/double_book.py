@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# double_book.py : Liberty copy with input energy added back to outputs
+# double_book.py : deliberate test bug, input energy booked twice
 # ------------------------------------------------------------------------------
 
-# Deliberate test bug: the copy books the related pin's own energy a second
-# time on the output, as the library did before each joule was booked once.
+# The Liberty copy adds the related pin's own energy back to the output's
+# tables, as the library booked it before each joule was booked once.
 
 import argparse
 import re
@@ -21,7 +21,10 @@ def refuse(path, message):
 def block(text, start, path):
     """End of the group whose opening brace is the first one from start."""
     depth = 0
-    for index in range(text.index("{", start), len(text)):
+    opening = text.find("{", start)
+    if opening < 0:
+        refuse(path, "a group has no opening brace")
+    for index in range(opening, len(text)):
         if text[index] == "{":
             depth += 1
         elif text[index] == "}":

@@ -13,6 +13,7 @@ netlists=${POWER_NETLISTS:-$root/build/extracted}
 script="$root/tests/openroad/cell_power.tcl"
 double="$root/tests/openroad/double_book.py"
 models="${PDK_ROOT:-}/sky130A/libs.tech/combined/sky130.lib.spice"
+python=${PYTHON_EXE:-python3}
 
 # ---- stated sequence -----------------------------------------------------------
 
@@ -38,7 +39,7 @@ tolerance=0.10
 
 command -v sta >/dev/null || abort "sta is not on PATH"
 command -v ngspice >/dev/null || abort "ngspice is not on PATH"
-command -v python3 >/dev/null || abort "python3 is not on PATH"
+command -v "$python" >/dev/null || abort "$python is not on PATH"
 [ -f "$models" ] || abort "no model library at $models (is PDK_ROOT set?)"
 [ -f "$liberty" ] || abort "missing $liberty (run make liberty first)"
 for cell in RDFF_1 ISOLAT_2; do
@@ -289,7 +290,7 @@ for setting in "RDFF_1 Q CLK rise" "ISOLAT_2 X FENCE fall"; do
     read -r cell output related edge <<<"$setting"
     : >"$log"
     copy="$work/double_$cell.lib"
-    if python3 "$double" --liberty "$liberty" --cell "$cell" --output "$output" --related "$related" \
+    if "$python" "$double" --liberty "$liberty" --cell "$cell" --output "$output" --related "$related" \
         --edge "$edge" --out "$copy" 2>>"$log" && reported=$(sta_power "$cell" "$copy"); then
         detail=$(within "$reported" "${transient[$cell]}")
         status=$?
@@ -300,6 +301,20 @@ for setting in "RDFF_1 Q CLK rise" "ISOLAT_2 X FENCE fall"; do
     fi
     case_number=$((case_number + 1))
 done
+
+# The copy is refused where the Liberty lacks the cell or the output's group.
+: >"$log"
+sed 's/cell ("RDFF_1")/cell ("RDFF_9")/' "$liberty" >"$work/renamed.lib"
+"$python" "$double" --liberty "$work/renamed.lib" --cell RDFF_1 --output Q --related CLK --edge rise \
+    --out "$work/copy.lib" 2>>"$log"
+[ $? -ne 0 ] && grep -q '0 matches of cell RDFF_1' "$log" && [ ! -e "$work/copy.lib" ]
+record "$case_number copy of a Liberty without RDFF_1 fails" $? "$(head -n 1 "$log")"
+: >"$log"
+"$python" "$double" --liberty "$liberty" --cell RDFF_1 --output Q --related D --edge rise \
+    --out "$work/copy.lib" 2>>"$log"
+[ $? -ne 0 ] && grep -q '0 internal_power groups of Q against D' "$log" && [ ! -e "$work/copy.lib" ]
+record "$case_number copy with no group of Q against D fails" $? "$(head -n 1 "$log")"
+case_number=$((case_number + 1))
 
 # Just inside and just past the tolerance, above and below the transient.
 for setting in "1.099 0" "0.901 0" "1.101 1" "0.899 1"; do

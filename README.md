@@ -22,7 +22,10 @@ The datasheet is in `doc/datasheet.rst` and the design review table in
 
 `make liberty` extracts the characterised cells, runs `escrow characterize` for
 each of them at tt and ss, and writes the Liberty and Verilog views into
-`build/lib/` and `build/verilog/`. `make model-views` copies them to `lib/` and
+`build/lib/` and `build/verilog/`. `make power` runs OpenSTA's `report_power`
+on RDFF_1 and ISOLAT_2 with that Liberty against an ngspice transient of the
+same sequence, and `make check` runs it too. `make model-views` copies the
+Liberty and Verilog to `lib/` and
 `verilog/`, and `make views` refreshes the committed LEF in `lef/` from `build/`. `make` and
 `make check` leave the committed views alone, so that sign-off compares them
 with what was just rebuilt. `make pins` has OpenROAD read every committed LEF
