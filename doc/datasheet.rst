@@ -487,28 +487,29 @@ table at the same slew, for the edge that OpenSTA takes as the cause (a rising
 CLK for Q, a falling RET or FENCE, and the A edge of the same sense for X).
 OpenSTA adds that table on every edge of the output and shares it among the
 related pins by their activity and condition, so an edge that moves the output
-is booked once and in full. INV_4 has no table on A, so the tables of Y hold the whole
-edge. At an input slew of 0.1 ns and 5 fF at tt, a rising CLK that moves Q
-takes 48.6 fJ, of which the CLK pin books 26.9 fJ and Q books 21.7 fJ on a
-rising and 19.3 fJ on a falling Q. The Liberty written before this booking
-held the whole 48.6 fJ on Q, so every clock edge that moved Q was booked
-with the CLK pin's share twice.
+is booked once and in full. INV_4 has no table on A, so the tables of Y hold
+the whole edge. At an input slew of 0.1 ns and 5 fF at tt, a rising CLK that
+moves Q takes 48.6 fJ, of which the CLK pin books 26.9 fJ and Q books 21.7 fJ
+on a rising and 19.3 fJ on a falling Q. The Liberty written before this
+booking held the whole 48.6 fJ on Q, so every clock edge that moved Q was
+booked with the CLK pin's share twice.
 
 The script test ``tests/openroad/test_power.sh`` (``make power``, part of
 ``make check`` after ``make liberty``) proves the booking with OpenSTA. It
 builds a one-cell netlist for each of RDFF_1 and ISOLAT_2 and runs
-report_power at tt on the Liberty that ``make liberty`` has just written. CLK or FENCE is a
-clock of 6 ns with a 50% duty, D or A turns every second cycle (activity 0.5
-a period, duty 0.5), RET is held low, every edge takes 0.1 ns from 20% to
-80%, and the output drives 5 fF. D moves 1.8 ns before CLK rises, and A moves
-1.5 ns after FENCE rises, so X follows A when FENCE falls. The same sequence
-runs in ngspice on ``build/extracted/CELL.spice`` with the characteriser's
-header and one thread, and the power from VPWR and VPB is averaged over eight
-cycles that hold four output edges. The test checks the output level after
-each capture. The report must lie within 10% of the transient. A copy of the
-Liberty with the related pin's own energy added back to the output's tables
-(the rising CLK energy on Q, the falling FENCE energy on X) must miss by more
-than 10%. The run of this revision gave the following figures.
+report_power at tt on the Liberty that ``make liberty`` has just written. CLK
+or FENCE is a clock of 6 ns with a 50% duty, D or A turns every second cycle
+(activity 0.5 a period, duty 0.5), RET is held low, every edge takes 0.1 ns
+from 20% to 80%, and the output drives 5 fF. D moves 1.8 ns before CLK rises,
+and A moves 1.5 ns after FENCE rises, so X follows A when FENCE falls. The
+same sequence runs in ngspice on ``build/extracted/CELL.spice`` with the
+characteriser's header and one thread, and the power from VPWR and VPB is
+averaged over eight cycles that hold four output edges. The test checks the
+output level after each capture. The report must lie within 10% of the
+transient. A copy of the Liberty with the related pin's own energy added back
+to the output's tables (the rising CLK energy on Q, the falling FENCE energy
+on X) must miss by more than 10%. The test's run on the Liberty of this
+revision's ``make liberty`` gave the following figures.
 
 ========  =================  ==============  ==========  ==================  ==========
 cell      report_power (uW)  transient (uW)  difference  share twice (uW)    difference
@@ -610,19 +611,19 @@ table's index fails, because tables are not extrapolated. Where several
 timing or internal_power groups match, the largest value is taken. The report
 is written to ``build/compare/CELL.txt`` and printed.
 
-In both libraries the clock pin's own table is booked on every clock edge,
-and the report adds its rise and fall energy. The output's tables against the
-clock hold what an edge that moves the output costs beyond the clock pin's
-own share, as section 4.1 describes for the project. The kit's dfxtp_1 holds
+In both libraries the clock pin's own table is booked on every clock edge, and
+the report adds its rise and fall energy. The output's tables against the
+clock hold what an edge that moves the output costs beyond the clock pin's own
+share, as section 4.1 describes for the project. The kit's dfxtp_1 holds
 17.8 fJ on a rising and 19.1 fJ on a falling Q at 0.01 ns and 0.5 fF, against
 17.8 fJ on a rising CLK (read from the kit's Liberty, the kit cell was not
 simulated here). The libraries differ in the load. The project takes the
 load's whole C V^2 from a rising output edge and nothing from a falling one.
 The kit's output tables rise and fall with the load by about half of C V^2
-each, so the kit takes half from each edge. At 162 fF and 0.01 ns, dfxtp_1 books 0.278 pJ on a
-rising Q and -0.241 pJ on a falling Q, where half of C V^2 is 0.262 pJ. Only
-the sum of rise and fall energy of the output is alike in both, and that sum
-is reported.
+each, so the kit takes half from each edge. At 162 fF and 0.01 ns, dfxtp_1
+books 0.278 pJ on a rising Q and -0.241 pJ on a falling Q, where half of C V^2
+is 0.262 pJ. Only the sum of rise and fall energy of the output is alike in
+both, and that sum is reported.
 
 The kit's leakage_power was made with other model versions, so leakage is
 measured afresh. One ngspice DC run (``op``) holds both extracted netlists
