@@ -1,4 +1,4 @@
-* margin ISOLAT_2 : latch held against gate offsets while VSSV ramps
+* margin ISOLAT_2 : latch against gate offsets ramped in retention
 * ------------------------------------------------------------------------------
 * ISOLAT_2.sp : retention setting of ISOLAT_2 for the margin search
 * ------------------------------------------------------------------------------
@@ -8,17 +8,20 @@
 
 * ---- sequence ----------------------------------------------------------------
 
-.param tedge = 50p
-.param thold = 5n
-.param tramp = 20n
-.param tslow = 10u
-.param tstop = {tramp + tslow + 1u}
+* The sources stay at zero until offset_start and reach their full offset at
+* offset_stop, when VSSV starts to rise.
+.param tedge        = 50p
+.param thold        = 5n
+.param offset_start = 100n
+.param offset_stop  = {offset_start + 1u}
+.param tslow        = 10u
+.param tstop        = {offset_stop + tslow + 1u}
 
 * ---- supply and controls -----------------------------------------------------
 
 * VSSV is forced, so the INV_4 on it lifts A with the ramp whatever it drives.
 vsupply vpwr  0 {vdd}
-vvssv   vssv  0 pwl(0 0 {tramp} 0 {tramp + tslow} {vdd})
+vvssv   vssv  0 pwl(0 0 {offset_stop} 0 {offset_stop + tslow} {vdd})
 vfence  fence 0 pwl(0 0 {thold} 0 {thold + tedge} {vdd})
 
 * ---- copy storing N1 high ----------------------------------------------------

@@ -1,4 +1,4 @@
-* margin RDFF_1 : slave held against gate offsets while VSSV ramps
+* margin RDFF_1 : slave against gate offsets ramped in retention
 * ------------------------------------------------------------------------------
 * RDFF_1.sp : retention setting of RDFF_1 for the margin search
 * ------------------------------------------------------------------------------
@@ -9,22 +9,25 @@
 * ---- sequence ----------------------------------------------------------------
 
 * One CLK pulse with RET low writes the slave, which holds from the falling
-* edge. RET then rises and keeps the internal clock low through the ramp.
-.param tedge  = 50p
-.param tclock = 2n
-.param thigh  = 3n
-.param thold  = {tclock + thigh}
-.param tret   = 8n
-.param tramp  = 20n
-.param tslow  = 10u
-.param tstop  = {tramp + tslow + 1u}
+* edge. RET then rises and keeps the internal clock low through both ramps.
+* The sources stay at zero until offset_start and reach their full offset at
+* offset_stop, when VSSV starts to rise.
+.param tedge        = 50p
+.param tclock       = 2n
+.param thigh        = 3n
+.param thold        = {tclock + thigh}
+.param tret         = 8n
+.param offset_start = 100n
+.param offset_stop  = {offset_start + 1u}
+.param tslow        = 10u
+.param tstop        = {offset_stop + tslow + 1u}
 
 * ---- supply and controls -----------------------------------------------------
 
 * VSSV is forced, so the INV_4 on it, the master and the first clock inverter
 * all follow the ramp.
 vsupply vpwr  0 {vdd}
-vvssv   vssv  0 pwl(0 0 {tramp} 0 {tramp + tslow} {vdd})
+vvssv   vssv  0 pwl(0 0 {offset_stop} 0 {offset_stop + tslow} {vdd})
 vclock  clk   0 pwl(0 0 {tclock} 0 {tclock + tedge} {vdd} {thold} {vdd} {thold + tedge} 0)
 vret    ret   0 pwl(0 0 {tret} 0 {tret + tedge} {vdd})
 

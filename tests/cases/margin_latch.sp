@@ -4,13 +4,16 @@
 * ------------------------------------------------------------------------------
 
 * LATCH_X has no write path, so each copy starts from its stored value by .ic.
-* The latch holds while C is low and CB high.
+* The latch holds while C is low and CB high. VSSV reaches no device.
 
-.param tstop = 1u
+.param offset_start = 20n
+.param offset_stop  = {offset_start + 1u}
+.param tstop        = {offset_stop + 1u}
 
 vsupply vpwr 0 {vdd}
 vclock  c    0 0
 vclockb cb   0 {vdd}
+vvssv   vssv 0 pwl(0 0 {offset_stop} 0 {tstop - 100n} {vdd})
 
 * ---- copy storing s1 high ----------------------------------------------------
 

@@ -211,6 +211,16 @@ pub fn spread(margins: &[f64], file: &str) -> Result<Spread> {
     if let Some(index) = margins.iter().position(|m| !m.is_finite()) {
         return refuse(file, 0, "draws", format!("draw {} has no finite margin", index + 1));
     }
+    // A draw at or below zero has lost one of its states, and the mean over
+    // sigma of the others would hide it.
+    if let Some(index) = margins.iter().position(|m| *m <= 0.0) {
+        return refuse(
+            file,
+            0,
+            "draws",
+            format!("draw {} holds no state: its smaller lobe is {} mV", index + 1, millivolts(margins[index])),
+        );
+    }
     if margins.iter().all(|m| *m == margins[0]) {
         return refuse(file, 0, "draws", format!("all {} draws gave the same margin, so mismatch did not act", margins.len()));
     }
@@ -639,10 +649,38 @@ mod tests {
         last[29] = 0.5;
         assert_eq!((spread_of(&first).least, spread_of(&first).least_draw), (0.5, 1));
         assert_eq!((spread_of(&last).least, spread_of(&last).least_draw), (0.5, 30));
+
+        // two low draws in either order
+        for (at, other) in [(4, 21), (21, 4)] {
+            let mut values = margins(30);
+            values[at] = 0.41;
+            values[other] = 0.42;
+            assert_eq!((spread_of(&values).least, spread_of(&values).least_draw), (0.41, at + 1));
+        }
     }
 
     fn spread_of(values: &[f64]) -> Spread {
         spread(values, "d.txt").unwrap()
+    }
+
+    // 29 draws at 720 mV and one at 0 mV give a mean over sigma of 5.3, and
+    // among 100 draws 9.9, which would pass the sigmas row.
+    #[test]
+    fn a_dead_draw_fails_first_or_last() {
+        for count in [30, 100] {
+            for index in [0, count - 1] {
+                let mut values = vec![0.72; count];
+                values[index] = 0.0;
+                let message = spread(&values, "d.txt").unwrap_err().0;
+                assert_eq!(message, format!("d.txt: rule draws: draw {} holds no state: its smaller lobe is 0.0 mV", index + 1));
+            }
+        }
+        let mut below = margins(30);
+        below[12] = -0.0031;
+        assert!(spread(&below, "d.txt").unwrap_err().0.ends_with("draw 13 holds no state: its smaller lobe is -3.1 mV"));
+        let mut just = margins(30);
+        just[12] = 1e-6;
+        assert_eq!(spread_of(&just).least_draw, 13);
     }
 
     #[test]

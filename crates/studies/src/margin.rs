@@ -63,31 +63,42 @@ fn label(nodes: &[String; 2], stored: Stored) -> String {
 
 // ---- bisection --------------------------------------------------------------------
 
+// Where a run lost its stored value: the time in s, the offset that the
+// sources applied then in mV, and VSSV in V.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Flip {
+    pub time: f64,
+    pub offset_mv: f64,
+    pub vssv: f64,
+}
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Found {
     pub offset_mv: f64,
     pub holds_mv: f64,
     pub steps: usize,
+    pub flip: Flip,
 }
 
 // Both stored values are searched in lockstep, one probe of both copies a
-// step. probe returns whether each copy flipped at its offset in mV.
+// step. probe gives each copy's flip at its offset in mV, or None where the
+// copy held.
 pub fn search<F>(plan: &Plan, labels: &[String; 2], mut probe: F) -> Result<[Found; 2]>
 where
-    F: FnMut([f64; 2]) -> Result<[bool; 2]>,
+    F: FnMut([f64; 2]) -> Result<[Option<Flip>; 2]>,
 {
     let fail = |message: String| Err(Error(message));
 
     // ends of the bracket
     let at_lowest = probe([plan.lowest_mv; 2])?;
-    for (label, flipped) in labels.iter().zip(at_lowest) {
-        if flipped {
+    for (label, flip) in labels.iter().zip(at_lowest) {
+        if flip.is_some() {
             return fail(format!("{label} flips at {} mV, the lower end of the search", plan.lowest_mv));
         }
     }
     let at_highest = probe([plan.highest_mv; 2])?;
-    for (label, flipped) in labels.iter().zip(at_highest) {
-        if !flipped {
+    for (label, flip) in labels.iter().zip(at_highest) {
+        if flip.is_none() {
             return fail(format!("{label} never flips up to {} mV, the upper end of the search", plan.highest_mv));
         }
     }
@@ -102,7 +113,7 @@ where
         let flipped = probe(middle)?;
         steps += 1;
         for i in 0..2 {
-            if flipped[i] {
+            if flipped[i].is_some() {
                 flips[i] = middle[i];
             } else {
                 holds[i] = middle[i];
@@ -122,15 +133,17 @@ where
     let at_found = probe(flips)?;
     let below = flips.map(|offset| (offset - plan.check_mv).max(plan.lowest_mv));
     let at_below = probe(below)?;
+    let mut found = Vec::new();
     for i in 0..2 {
-        if !at_found[i] {
+        let Some(flip) = at_found[i] else {
             return fail(format!("{}: the check run at the found {:.1} mV held", labels[i], flips[i]));
-        }
-        if at_below[i] {
+        };
+        if at_below[i].is_some() {
             return fail(format!("{}: the check run at {:.1} mV, {} mV below the found offset, flipped", labels[i], below[i], plan.check_mv));
         }
+        found.push(Found { offset_mv: flips[i], holds_mv: below[i], steps, flip });
     }
-    Ok([0, 1].map(|i| Found { offset_mv: flips[i], holds_mv: below[i], steps }))
+    Ok([found[0], found[1]])
 }
 
 // The smaller of the two margins, refusing a NaN.
@@ -143,33 +156,188 @@ pub fn least(values: [f64; 2]) -> Option<f64> {
 
 // ---- one run's verdict ----------------------------------------------------------
 
-// Extremes of both storage nodes from the hold time to the end, and their
-// levels at the end.
+// Times of a run in s. The sources stay at zero until offset_start and are
+// at their full offset from offset_stop.
 #[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Excursion {
-    pub least: [f64; 2],
-    pub most: [f64; 2],
-    pub end: [f64; 2],
+pub struct Times {
+    pub hold: f64,
+    pub offset_start: f64,
+    pub offset_stop: f64,
+    pub read: f64,
 }
 
-// A flip is a crossing of half the supply by either node at any time, with
-// the pair on the other side at the end. A crossing that the pair recovers
-// from is neither, and voids the search.
-pub fn flipped(stored: Stored, excursion: &Excursion, supply: f64, label: &str) -> Result<bool> {
+// A retention run ramps the offsets in once the cell holds, and runs to the
+// reading time. An edge run has the offsets from the start and stops where
+// the ramp would begin, so its flips come at the edge that closes the cell.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Mode {
+    Retention,
+    Edge,
+}
+
+impl Times {
+    pub fn check(&self, file: &str) -> Result<()> {
+        let order = [self.hold, self.offset_start, self.offset_stop, self.read];
+        if order.iter().all(|t| t.is_finite()) && order.windows(2).all(|pair| pair[0] < pair[1]) {
+            return Ok(());
+        }
+        refuse(
+            file,
+            0,
+            "stimulus",
+            format!(
+                "hold_time {:e}, offset_start {:e}, offset_stop {:e} and read_time {:e} s must follow each other",
+                self.hold, self.offset_start, self.offset_stop, self.read
+            ),
+        )
+    }
+
+    fn window(&self, mode: Mode) -> (f64, f64) {
+        match mode {
+            Mode::Retention => (self.hold, self.read),
+            Mode::Edge => (self.hold, self.offset_start),
+        }
+    }
+}
+
+// One copy's waveforms against time: both storage nodes, the offset
+// magnitude that its sources apply and VSSV, all in V.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Trace {
+    pub time: Vec<f64>,
+    pub nodes: [Vec<f64>; 2],
+    pub offset: Vec<f64>,
+    pub vssv: Vec<f64>,
+}
+
+impl Trace {
+    // Straight between points, as ngspice takes a waveform.
+    fn at(&self, values: &[f64], time: f64) -> f64 {
+        let index = self.time.partition_point(|&t| t < time);
+        if index == 0 {
+            return values[0];
+        }
+        if index == self.time.len() {
+            return values[index - 1];
+        }
+        let (t0, t1) = (self.time[index - 1], self.time[index]);
+        if t1 == t0 {
+            return values[index];
+        }
+        values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
+    }
+
+    // First time in the window at which a node stands on the wrong side of
+    // half the supply, between points where it crosses.
+    fn crossing(&self, node: usize, high: bool, half: f64, from: f64, to: f64) -> Option<f64> {
+        let values = &self.nodes[node];
+        let wrong = |v: f64| (v > half) != high;
+        if wrong(self.at(values, from)) {
+            return Some(from);
+        }
+        let mut before = from;
+        let inner = self.time.iter().copied().filter(|&t| t > from && t < to);
+        for time in inner.chain([to]) {
+            let value = self.at(values, time);
+            if wrong(value) {
+                let start = self.at(values, before);
+                return Some(before + (time - before) * (half - start) / (value - start));
+            }
+            before = time;
+        }
+        None
+    }
+}
+
+// Allowance on the ends of a waveform against the window, in s.
+const SLACK: f64 = 1e-12;
+
+const TRACES: &str = "traces.txt";
+
+fn columns(nodes: &[String; 2], stored: Stored) -> [String; 4] {
+    [
+        format!("v({})", net(&nodes[0], stored)),
+        format!("v({})", net(&nodes[1], stored)),
+        format!("v({})", offset_net(stored)),
+        "v(vssv)".to_string(),
+    ]
+}
+
+// The table that wrdata writes for one run, one trace a stored value.
+pub fn traces(text: &str, file: &str, nodes: &[String; 2]) -> Result<[Trace; 2]> {
+    let (names, rows) = crate::butterfly::read_table(text, file)?;
+    if !names.first().is_some_and(|n| n.eq_ignore_ascii_case("time")) {
+        return refuse(file, 1, "waveform", "the first column is not time");
+    }
+    if rows.len() < 2 {
+        return refuse(file, 0, "waveform", format!("{} points, fewer than 2", rows.len()));
+    }
+    let time: Vec<f64> = rows.iter().map(|r| r[0]).collect();
+    if let Some(index) = time.windows(2).position(|pair| pair[1] < pair[0]) {
+        return refuse(file, index + 3, "waveform", format!("time falls from {:e} to {:e} s", time[index], time[index + 1]));
+    }
+    let column = |name: &str| -> Result<Vec<f64>> {
+        let index = names
+            .iter()
+            .position(|n| n.eq_ignore_ascii_case(name))
+            .ok_or_else(|| refusal(file, 1, "waveform", format!("no column {name}")))?;
+        Ok(rows.iter().map(|r| r[index]).collect())
+    };
+    let trace = |stored: Stored| -> Result<Trace> {
+        let [first, second, offset, vssv] = columns(nodes, stored);
+        Ok(Trace { time: time.clone(), nodes: [column(&first)?, column(&second)?], offset: column(&offset)?, vssv: column(&vssv)? })
+    };
+    Ok([trace(Stored::High)?, trace(Stored::Low)?])
+}
+
+pub fn read_traces(path: &Path, nodes: &[String; 2]) -> Result<[Trace; 2]> {
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| refusal(&file, 0, "file", format!("ngspice wrote no waveforms: {e}")))?;
+    traces(&text, &file, nodes)
+}
+
+// A flip is a crossing of half the supply by either node in the run's
+// window, with the pair on the other side at its end. A crossing that the
+// pair recovers from is neither, and voids the search. In a retention run a
+// flip before the offsets start to ramp came with the sources at zero, so it
+// is a capture failure and voids the search too.
+pub fn verdict(trace: &Trace, stored: Stored, supply: f64, times: &Times, mode: Mode, label: &str) -> Result<Option<Flip>> {
     let half = supply / 2.0;
+    let (from, to) = times.window(mode);
+    let (first, last) = (trace.time[0], trace.time[trace.time.len() - 1]);
+    if first > from + SLACK || last < to - SLACK {
+        return Err(Error(format!(
+            "{label}: the waveform runs from {first:e} to {last:e} s and does not cover {from:e} to {to:e} s"
+        )));
+    }
+
     let levels = match stored {
         Stored::High => [true, false],
         Stored::Low => [false, true],
     };
-    let crossed = (0..2).any(|i| if levels[i] { excursion.least[i] < half } else { excursion.most[i] > half });
-    let kept = (0..2).all(|i| (excursion.end[i] > half) == levels[i]);
-    let lost = (0..2).all(|i| (excursion.end[i] > half) != levels[i]);
-    match (crossed, kept, lost) {
-        (false, true, _) => Ok(false),
-        (true, _, true) => Ok(true),
+    let crossings = [0, 1].map(|i| trace.crossing(i, levels[i], half, from, to));
+    let crossing = crossings.iter().flatten().copied().reduce(f64::min);
+    let end = [0, 1].map(|i| trace.at(&trace.nodes[i], to));
+    let kept = (0..2).all(|i| (end[i] > half) == levels[i]);
+    let lost = (0..2).all(|i| (end[i] > half) != levels[i]);
+
+    match (crossing, kept, lost) {
+        (None, true, _) => Ok(None),
+        (Some(time), _, true) => {
+            if mode == Mode::Retention && time < times.offset_start {
+                return Err(Error(format!(
+                    "{label} flipped at {:.4} us, before the offsets start to ramp at {:.4} us with the sources at zero: a capture failure, not a margin",
+                    time * 1e6,
+                    times.offset_start * 1e6
+                )));
+            }
+            Ok(Some(Flip { time, offset_mv: trace.at(&trace.offset, time) * 1e3, vssv: trace.at(&trace.vssv, time) }))
+        }
         _ => Err(Error(format!(
-            "{label} neither held nor flipped: lowest {:.3} and {:.3} V, highest {:.3} and {:.3} V, end {:.3} and {:.3} V, half supply {half:.3} V",
-            excursion.least[0], excursion.least[1], excursion.most[0], excursion.most[1], excursion.end[0], excursion.end[1]
+            "{label} neither held nor flipped: first crossing of half the supply ({half:.3} V) at {}, ends at {:.3} and {:.3} V",
+            crossing.map_or("none".to_string(), |t| format!("{:.4} us", t * 1e6)),
+            end[0],
+            end[1]
         ))),
     }
 }
@@ -184,12 +352,28 @@ fn gate_net(node: &str, stored: Stored) -> String {
     format!("{node}{GATE_SUFFIX}_{}", stored.tag())
 }
 
+// The level that a probe sets, and the net that carries it times the ramp.
 fn offset_source(stored: Stored) -> String {
     format!("voffset_{}", stored.tag())
 }
 
+fn offset_net(stored: Stored) -> String {
+    format!("offset_{}", stored.tag())
+}
+
 fn words_before_parameters(line: &str) -> Vec<&str> {
     line.split_whitespace().take_while(|w| !w.contains('=')).collect()
+}
+
+// Names that a .param line sets, each the word before an '='.
+fn parameter_names(line: &str) -> Vec<String> {
+    let rest = line.split_once(char::is_whitespace).map_or("", |(_, rest)| rest);
+    let pieces: Vec<&str> = rest.split('=').collect();
+    pieces[..pieces.len().saturating_sub(1)]
+        .iter()
+        .filter_map(|piece| piece.split_whitespace().last())
+        .map(|name| name.to_ascii_lowercase())
+        .collect()
 }
 
 // Joins '+' continuation lines, keeping the number of each first line.
@@ -210,7 +394,8 @@ fn logical_lines(text: &str) -> Vec<(usize, String)> {
 
 // The stimulus is a deck without models, cells or .end. It instantiates the
 // opened cell once for each stored value, with NODE_TAG and NODE__gate_TAG
-// as the last four nets, and gives .csparam hold_time and read_time.
+// as the last four nets, forces the net vssv, sets .param offset_start and
+// offset_stop, and gives .csparam hold_time and read_time.
 pub fn check_stimulus(text: &str, file: &str, cell: &str, nodes: &[String; 2]) -> Result<()> {
     let first = text.lines().next().unwrap_or("");
     if !first.starts_with('*') {
@@ -218,7 +403,7 @@ pub fn check_stimulus(text: &str, file: &str, cell: &str, nodes: &[String; 2]) -
     }
 
     let mut copies = [0; 2];
-    let mut times = [false; 3];
+    let mut present = [false; 6];
     for (number, line) in logical_lines(text) {
         let words = words_before_parameters(&line);
         let Some(keyword) = words.first().map(|w| w.to_ascii_lowercase()) else { continue };
@@ -226,13 +411,21 @@ pub fn check_stimulus(text: &str, file: &str, cell: &str, nodes: &[String; 2]) -
             ".include" | ".inc" | ".lib" | ".end" | ".control" | ".endc" | ".subckt" => {
                 return refuse(file, number, "stimulus", format!("{keyword} is not allowed, because the search adds models, cells and controls"));
             }
-            ".tran" => times[0] = true,
+            ".tran" => present[0] = true,
             ".csparam" => {
-                let name = line.split_whitespace().nth(1).unwrap_or("").to_ascii_lowercase();
-                times[1] |= name == "hold_time" || name.starts_with("hold_time=");
-                times[2] |= name == "read_time" || name.starts_with("read_time=");
+                let names = parameter_names(&line);
+                present[1] |= names.iter().any(|n| n == "hold_time");
+                present[2] |= names.iter().any(|n| n == "read_time");
+            }
+            ".param" => {
+                let names = parameter_names(&line);
+                present[3] |= names.iter().any(|n| n == "offset_start");
+                present[4] |= names.iter().any(|n| n == "offset_stop");
             }
             _ => {}
+        }
+        if keyword.starts_with('v') && words.get(1).is_some_and(|w| w.eq_ignore_ascii_case("vssv")) {
+            present[5] = true;
         }
         if !keyword.starts_with('x') || !words.last().is_some_and(|w| w.eq_ignore_ascii_case(cell)) {
             continue;
@@ -266,7 +459,8 @@ pub fn check_stimulus(text: &str, file: &str, cell: &str, nodes: &[String; 2]) -
             return refuse(file, 0, "stimulus", format!("{count} copies of {cell} store {} {}, and the search needs one", nodes[0], stored.tag()));
         }
     }
-    for (present, what) in times.iter().zip([".tran", ".csparam hold_time", ".csparam read_time"]) {
+    let wanted = [".tran", ".csparam hold_time", ".csparam read_time", ".param offset_start", ".param offset_stop", "source on net vssv"];
+    for (present, what) in present.iter().zip(wanted) {
         if !present {
             return refuse(file, 0, "stimulus", format!("no {what}"));
         }
@@ -275,8 +469,9 @@ pub fn check_stimulus(text: &str, file: &str, cell: &str, nodes: &[String; 2]) -
 }
 
 // The stimulus with the sign-off header, the opened netlist and one offset
-// magnitude for each copy, fed to its gate sources with the signs that
-// oppose the copy's stored value.
+// level for each copy. The level times a ramp from offset_start to
+// offset_stop feeds the copy's gate sources with the signs that oppose its
+// stored value. vedge at 1 lifts the ramp to full from the start.
 pub fn deck(stimulus: &str, header: &Path, netlist: &Path, nodes: &[String; 2]) -> String {
     let (title, body) = stimulus.split_once('\n').unwrap_or((stimulus, ""));
     let mut text = format!(
@@ -288,9 +483,13 @@ pub fn deck(stimulus: &str, header: &Path, netlist: &Path, nodes: &[String; 2]) 
         text.push('\n');
     }
     text.push_str("\n* ---- offsets on the storage gates ----\n");
+    text.push_str(".csparam offset_start = {offset_start}\n.csparam offset_stop = {offset_stop}\n");
+    text.push_str("vramp offset_late 0 pwl(0 0 {offset_start} 0 {offset_stop} 1)\nvedge offset_ramp offset_late 0\n");
     for stored in STORED {
-        let magnitude = format!("offset_{}", stored.tag());
-        writeln!(text, "{} {magnitude} 0 0", offset_source(stored)).ok();
+        let tag = stored.tag();
+        let magnitude = offset_net(stored);
+        writeln!(text, "{} level_{tag} 0 0", offset_source(stored)).ok();
+        writeln!(text, "b{magnitude} {magnitude} 0 v = v(level_{tag}) * v(offset_ramp)").ok();
         for (node, sign) in nodes.iter().zip(stored.signs()) {
             writeln!(
                 text,
@@ -306,31 +505,30 @@ pub fn deck(stimulus: &str, header: &Path, netlist: &Path, nodes: &[String; 2]) 
     text
 }
 
+// Settings of the session before its first run.
+pub const SETUP: &str = "set wr_singlescale\nset wr_vecnames\nprint margin_supply hold_time offset_start offset_stop read_time";
+
 // Commands for one transient at the given offsets, in mV, of both copies.
-pub fn probe_commands(offsets_mv: [f64; 2], nodes: &[String; 2]) -> String {
+// An edge run stops where the ramp would start, with a 1 ns step.
+pub fn probe_commands(offsets_mv: [f64; 2], nodes: &[String; 2], mode: Mode, times: &Times) -> String {
     let mut text = String::new();
+    writeln!(text, "alter vedge = {}", if mode == Mode::Edge { 1 } else { 0 }).ok();
     for (stored, offset) in STORED.iter().zip(offsets_mv) {
         writeln!(text, "alter {} = {:.6e}", offset_source(*stored), offset * 1e-3).ok();
     }
-    text.push_str("run\n");
-    for stored in STORED {
-        for node in nodes {
-            let name = net(node, stored);
-            writeln!(text, "meas tran {name}_least min v({name}) from=$&hold_time to=$&read_time").ok();
-            writeln!(text, "meas tran {name}_most max v({name}) from=$&hold_time to=$&read_time").ok();
-            writeln!(text, "meas tran {name}_end find v({name}) at=$&read_time").ok();
+    match mode {
+        Mode::Retention => text.push_str("run\n"),
+        Mode::Edge => {
+            writeln!(text, "tran 1e-9 {:e}", times.offset_start).ok();
         }
     }
+    let mut vectors = vec!["v(vssv)".to_string()];
+    for stored in STORED {
+        vectors.push(format!("v({})", offset_net(stored)));
+        vectors.extend(nodes.iter().map(|node| format!("v({})", net(node, stored))));
+    }
+    writeln!(text, "wrdata {TRACES} {}", vectors.join(" ")).ok();
     text
-}
-
-pub fn excursion(output: &str, nodes: &[String; 2], stored: Stored) -> Result<Excursion> {
-    let value = |node: &String, what: &str| figure(output, &format!("{}_{what}", net(node, stored))).map_err(Error::from);
-    Ok(Excursion {
-        least: [value(&nodes[0], "least")?, value(&nodes[1], "least")?],
-        most: [value(&nodes[0], "most")?, value(&nodes[1], "most")?],
-        end: [value(&nodes[0], "end")?, value(&nodes[1], "end")?],
-    })
 }
 
 // ---- the search of one cell at one corner -----------------------------------------
@@ -344,11 +542,15 @@ pub struct Study {
     pub folder: PathBuf,
 }
 
+// found holds the retention search, edge the search with the offsets from
+// the start. offset_mv is the retention margin.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Margin {
     pub labels: [String; 2],
     pub found: [Found; 2],
+    pub edge: [Found; 2],
     pub offset_mv: f64,
+    pub edge_offset_mv: f64,
     pub runs: usize,
     pub seconds: f64,
 }
@@ -402,6 +604,35 @@ fn named(path: &Path) -> impl Fn(std::io::Error) -> Error + '_ {
     move |e| refusal(&path.display().to_string(), 0, "file", e.to_string())
 }
 
+// One transient of both copies, judged from the waveforms it wrote.
+struct Bench<'a> {
+    session: Session,
+    folder: &'a Path,
+    nodes: &'a [String; 2],
+    labels: [String; 2],
+    supply: f64,
+    times: Times,
+    runs: usize,
+}
+
+impl Bench<'_> {
+    fn probe(&mut self, mode: Mode, offsets: [f64; 2]) -> Result<[Option<Flip>; 2]> {
+        self.runs += 1;
+        let path = self.folder.join(TRACES);
+        if path.exists() {
+            std::fs::remove_file(&path).map_err(named(&path))?;
+        }
+        self.session.run(&probe_commands(offsets, self.nodes, mode, &self.times))?;
+        let traces = read_traces(&path, self.nodes)?;
+        let mut flips = [None; 2];
+        for (i, stored) in STORED.iter().enumerate() {
+            let label = format!("{}{} at {:.3} mV", self.labels[i], if mode == Mode::Edge { " (edge)" } else { "" }, offsets[i]);
+            flips[i] = verdict(&traces[i], *stored, self.supply, &self.times, mode, &label)?;
+        }
+        Ok(flips)
+    }
+}
+
 pub fn run(study: &Study, plan: &Plan) -> Result<Margin> {
     let started = Instant::now();
     let prepared = prepare(study)?;
@@ -412,38 +643,47 @@ pub fn run(study: &Study, plan: &Plan) -> Result<Margin> {
     let opened = folder.join(OPENED);
     std::fs::write(&opened, &prepared.opened).map_err(named(&opened))?;
     let mut session = Session::start(folder, &prepared.deck)?;
-    let supply = figure(&session.run("print margin_supply")?, "margin_supply")?;
+    let printed = session.run(SETUP)?;
+    let supply = figure(&printed, "margin_supply")?;
     if !(supply > 0.0) {
         return Err(Error(format!("{}: the supply reads {supply} V", study.stimulus.display())));
     }
+    let times = Times {
+        hold: figure(&printed, "hold_time")?,
+        offset_start: figure(&printed, "offset_start")?,
+        offset_stop: figure(&printed, "offset_stop")?,
+        read: figure(&printed, "read_time")?,
+    };
+    times.check(&study.stimulus.display().to_string())?;
 
     let labels = STORED.map(|stored| label(nodes, stored));
-    let mut runs = 0;
-    let found = search(plan, &labels, |offsets| {
-        runs += 1;
-        let output = session.run(&probe_commands(offsets, nodes))?;
-        let mut outcome = [false; 2];
-        for (i, stored) in STORED.iter().enumerate() {
-            let reached = excursion(&output, nodes, *stored)?;
-            outcome[i] = flipped(*stored, &reached, supply, &format!("{} at {:.3} mV", labels[i], offsets[i]))?;
-        }
-        Ok(outcome)
-    })?;
-    session.finish()?;
+    let mut bench = Bench { session, folder, nodes, labels: labels.clone(), supply, times, runs: 0 };
+    let found = search(plan, &labels, |offsets| bench.probe(Mode::Retention, offsets))?;
+    let edge = search(plan, &labels, |offsets| bench.probe(Mode::Edge, offsets))?;
+    let runs = bench.runs;
+    bench.session.finish()?;
 
     let offset_mv = least([found[0].offset_mv, found[1].offset_mv]).ok_or_else(|| Error("a margin is not a number".into()))?;
-    Ok(Margin { labels, found, offset_mv, runs, seconds: started.elapsed().as_secs_f64() })
+    let edge_offset_mv = least([edge[0].offset_mv, edge[1].offset_mv]).ok_or_else(|| Error("an edge margin is not a number".into()))?;
+    Ok(Margin { labels, found, edge, offset_mv, edge_offset_mv, runs, seconds: started.elapsed().as_secs_f64() })
 }
 
-// Lines for sign-off: each stored value, its check runs and the margin.
+// Lines for sign-off: each stored value with its check runs and the flip of
+// the check at the found offset, its edge search, and both margins. The
+// margin rows take offset_mv.
 pub fn figures(margin: &Margin) -> String {
     let mut text = String::new();
-    for (label, found) in margin.labels.iter().zip(&margin.found) {
+    for ((label, found), edge) in margin.labels.iter().zip(&margin.found).zip(&margin.edge) {
         writeln!(text, "offset_{label}_mv = {:.1}", found.offset_mv).ok();
         writeln!(text, "flip_check_{label}_mv = {:.1}", found.offset_mv).ok();
         writeln!(text, "hold_check_{label}_mv = {:.1}", found.holds_mv).ok();
+        writeln!(text, "flip_time_{label}_us = {:.4}", found.flip.time * 1e6).ok();
+        writeln!(text, "flip_offset_{label}_mv = {:.1}", found.flip.offset_mv + 0.0).ok();
+        writeln!(text, "flip_vssv_{label}_mv = {:.1}", found.flip.vssv * 1e3 + 0.0).ok();
+        writeln!(text, "edge_offset_{label}_mv = {:.1}", edge.offset_mv).ok();
     }
     writeln!(text, "offset_mv = {:.1}", margin.offset_mv).ok();
+    writeln!(text, "edge_offset_mv = {:.1}", margin.edge_offset_mv).ok();
     text
 }
 
@@ -461,13 +701,22 @@ mod tests {
         ["s1".to_string(), "s2".to_string()]
     }
 
+    // A flip that records the offset it came at.
+    fn flip_at(offset_mv: f64) -> Flip {
+        Flip { time: 1e-6, offset_mv, vssv: 0.0 }
+    }
+
+    fn flips_of(offsets: [f64; 2], limits: [f64; 2]) -> [Option<Flip>; 2] {
+        [0, 1].map(|i| (offsets[i] >= limits[i]).then(|| flip_at(offsets[i])))
+    }
+
     // A cell that flips at or above its limit, one limit a stored value,
     // counting the probes.
     fn limited(plan: &Plan, limits: [f64; 2]) -> (Result<[Found; 2]>, usize) {
         let mut probes = 0;
         let outcome = search(plan, &labels(), |offsets| {
             probes += 1;
-            Ok([offsets[0] >= limits[0], offsets[1] >= limits[1]])
+            Ok(flips_of(offsets, limits))
         });
         (outcome, probes)
     }
@@ -483,6 +732,7 @@ mod tests {
                 assert!(found.offset_mv >= limit && found.offset_mv - limit <= PLAN.resolution_mv, "{limit}: {found:?}");
                 assert_eq!(found.steps, 9);
                 assert!(found.holds_mv < limit, "{limit}: {found:?}");
+                assert_eq!(found.flip, flip_at(found.offset_mv));
             }
             assert_eq!(probes, 2 + 9 + 2);
         }
@@ -533,7 +783,7 @@ mod tests {
             probes += 1;
             match probes {
                 4 => Err(Error("ngspice in x: Timestep too small".into())),
-                _ => Ok([offsets[0] >= 300.0, offsets[1] >= 300.0]),
+                _ => Ok(flips_of(offsets, [300.0; 2])),
             }
         });
         assert_eq!(outcome.unwrap_err().0, "ngspice in x: Timestep too small");
@@ -547,8 +797,8 @@ mod tests {
         let outcome = search(&PLAN, &labels(), |offsets| {
             probes += 1;
             Ok(match probes {
-                12 => [false, false],
-                _ => [offsets[0] >= 300.0, offsets[1] >= 300.0],
+                12 => [None, None],
+                _ => flips_of(offsets, [300.0; 2]),
             })
         });
         assert!(outcome.unwrap_err().0.contains("s1_high: the check run at the found 300.8 mV held"));
@@ -557,8 +807,8 @@ mod tests {
         let outcome = search(&PLAN, &labels(), |offsets| {
             probes += 1;
             Ok(match probes {
-                13 => [false, true],
-                _ => [offsets[0] >= 300.0, offsets[1] >= 300.0],
+                13 => [None, Some(flip_at(offsets[1]))],
+                _ => flips_of(offsets, [300.0; 2]),
             })
         });
         assert!(outcome.unwrap_err().0.contains("s1_low: the check run at 290.8 mV, 10 mV below the found offset, flipped"));
@@ -566,49 +816,136 @@ mod tests {
 
     // ---- verdict of one run ----
 
-    fn excursion_of(least: [f64; 2], most: [f64; 2], end: [f64; 2]) -> Excursion {
-        Excursion { least, most, end }
+    // The times of the hand-written waveforms: the offsets ramp from 100 ns
+    // to 1.1 us, then VSSV from 1.1 us to 11.1 us.
+    const TIMES: Times = Times { hold: 5e-9, offset_start: 1e-7, offset_stop: 1.1e-6, read: 12.099e-6 };
+
+    fn traces_of(case: &str) -> [Trace; 2] {
+        let file = format!("{CASES}/{case}");
+        traces(&std::fs::read_to_string(&file).unwrap(), &file, &nodes()).unwrap()
+    }
+
+    fn judged(trace: &Trace, stored: Stored, mode: Mode) -> Result<Option<Flip>> {
+        verdict(trace, stored, 1.8, &TIMES, mode, "s1_x at 500.000 mV")
+    }
+
+    fn near(value: f64, expected: f64, tolerance: f64) -> bool {
+        (value - expected).abs() <= tolerance
     }
 
     #[test]
-    fn a_crossing_of_half_the_supply_is_a_flip() {
-        let held = excursion_of([1.7, 0.0], [1.8, 0.1], [1.8, 0.0]);
-        assert!(!flipped(Stored::High, &held, 1.8, "x").unwrap());
-        let lost = excursion_of([0.0, 0.0], [1.8, 1.8], [0.0, 1.8]);
-        assert!(flipped(Stored::High, &lost, 1.8, "x").unwrap());
+    fn a_flip_during_the_offset_ramp_is_a_retention_flip() {
+        let [high, low] = traces_of("margin_traces_offset_ramp.txt");
+        let flip = judged(&high, Stored::High, Mode::Retention).unwrap().unwrap();
+        assert!(near(flip.time, 0.9e-6, 1e-12), "{flip:?}");
+        assert!(near(flip.offset_mv, 400.0, 1e-6) && flip.vssv == 0.0, "{flip:?}");
+        assert_eq!(judged(&low, Stored::Low, Mode::Retention).unwrap(), None);
+    }
 
-        let held = excursion_of([0.0, 1.7], [0.1, 1.8], [0.0, 1.8]);
-        assert!(!flipped(Stored::Low, &held, 1.8, "x").unwrap());
-        let lost = excursion_of([0.0, 0.0], [1.8, 1.8], [1.8, 0.0]);
-        assert!(flipped(Stored::Low, &lost, 1.8, "x").unwrap());
+    #[test]
+    fn a_flip_during_the_vssv_ramp_is_a_retention_flip() {
+        let [high, low] = traces_of("margin_traces_vssv_ramp.txt");
+        assert_eq!(judged(&high, Stored::High, Mode::Retention).unwrap(), None);
+        let flip = judged(&low, Stored::Low, Mode::Retention).unwrap().unwrap();
+        assert!(near(flip.time, 6.1e-6, 1e-12), "{flip:?}");
+        assert!(near(flip.offset_mv, 500.0, 1e-6) && near(flip.vssv, 0.9, 1e-9), "{flip:?}");
+    }
 
-        // just either side of half the supply on the high node
-        let dipped = excursion_of([0.8999, 0.0], [1.8, 0.1], [1.8, 0.0]);
-        assert!(flipped(Stored::High, &dipped, 1.8, "x").is_err());
-        let near = excursion_of([0.9001, 0.0], [1.8, 0.1], [1.8, 0.0]);
-        assert!(!flipped(Stored::High, &near, 1.8, "x").unwrap());
+    #[test]
+    fn a_flip_before_the_offset_ramp_is_a_capture_failure() {
+        let [high, low] = traces_of("margin_traces_capture.txt");
+        let message = judged(&high, Stored::High, Mode::Retention).unwrap_err().0;
+        assert_eq!(
+            message,
+            "s1_x at 500.000 mV flipped at 0.0500 us, before the offsets start to ramp at 0.1000 us with the sources at zero: a capture failure, not a margin"
+        );
+        assert_eq!(judged(&low, Stored::Low, Mode::Retention).unwrap(), None);
+
+        // in an edge run the offsets are present from the start, so the same
+        // waveform is an edge flip
+        let flip = judged(&high, Stored::High, Mode::Edge).unwrap().unwrap();
+        assert!(near(flip.time, 0.05e-6, 1e-12), "{flip:?}");
+    }
+
+    // The capture waveform moved so that its flip falls just before and just
+    // after the start of the offset ramp.
+    #[test]
+    fn the_capture_window_ends_where_the_ramp_starts() {
+        let [high, _] = traces_of("margin_traces_capture.txt");
+        let shifted = |by: f64| Trace { time: high.time.iter().map(|t| if *t > 1e-8 { t + by } else { *t }).collect(), ..high.clone() };
+        let early = shifted(TIMES.offset_start - 0.05e-6 - 1e-12);
+        assert!(judged(&early, Stored::High, Mode::Retention).unwrap_err().0.contains("capture failure"));
+        let late = judged(&shifted(TIMES.offset_start - 0.05e-6 + 1e-12), Stored::High, Mode::Retention).unwrap().unwrap();
+        assert!(late.time > TIMES.offset_start && late.offset_mv == 0.0, "{late:?}");
     }
 
     #[test]
     fn a_crossing_that_recovers_or_a_split_end_fails() {
-        let recovered = excursion_of([1.7, 0.0], [1.8, 1.2], [1.8, 0.0]);
-        let message = flipped(Stored::High, &recovered, 1.8, "s1_high at 300.000 mV").unwrap_err().0;
-        assert!(message.starts_with("s1_high at 300.000 mV neither held nor flipped"), "{message}");
-        let split = excursion_of([1.7, 1.7], [1.8, 1.8], [1.8, 1.8]);
-        assert!(flipped(Stored::Low, &split, 1.8, "x").is_err());
+        let [high, _] = traces_of("margin_traces_offset_ramp.txt");
+        let mut recovered = high.clone();
+        let last = recovered.time.len() - 1;
+        recovered.nodes[0][last] = 1.8;
+        recovered.nodes[1][last] = 0.0;
+        let message = judged(&recovered, Stored::High, Mode::Retention).unwrap_err().0;
+        assert!(message.starts_with("s1_x at 500.000 mV neither held nor flipped: first crossing of half the supply (0.900 V) at 0.9000 us"), "{message}");
+        let mut split = high.clone();
+        split.nodes[1][last] = 0.0;
+        assert!(judged(&split, Stored::High, Mode::Retention).unwrap_err().0.contains("neither held nor flipped"));
+    }
+
+    // Half the supply is 0.9 V, and a node exactly there counts as crossed.
+    #[test]
+    fn a_crossing_of_half_the_supply_is_a_flip() {
+        let [high, _] = traces_of("margin_traces_offset_ramp.txt");
+        let held = |dip: f64| {
+            let mut trace = high.clone();
+            for (i, value) in trace.nodes[0].iter_mut().enumerate() {
+                *value = if i == 2 { dip } else { 1.8 };
+            }
+            trace.nodes[1] = vec![0.0; trace.time.len()];
+            trace
+        };
+        assert_eq!(judged(&held(0.9001), Stored::High, Mode::Retention).unwrap(), None);
+        assert!(judged(&held(0.9), Stored::High, Mode::Retention).unwrap_err().0.contains("neither held nor flipped"));
     }
 
     #[test]
-    fn measures_are_read_by_name_and_a_failed_one_fails() {
-        let mut output = String::new();
-        for (name, value) in [("least", 0.1), ("most", 1.7), ("end", 0.2)] {
-            output += &format!("s1_low_{name} = {value} at= 1e-9\ns2_low_{name} = {} at= 2e-9\n", value + 1.0);
-        }
-        let reached = excursion(&output, &nodes(), Stored::Low).unwrap();
-        assert_eq!(reached, excursion_of([0.1, 1.1], [1.7, 2.7], [0.2, 1.2]));
-        assert!(excursion(&output, &nodes(), Stored::High).is_err());
-        let failed = output.replace("s2_low_end = 1.2", "s2_low_end = failed");
-        assert!(excursion(&failed, &nodes(), Stored::Low).unwrap_err().0.contains("s2_low_end"));
+    fn a_waveform_that_misses_the_window_fails() {
+        let [high, _] = traces_of("margin_traces_offset_ramp.txt");
+        let count = high.time.len() - 1;
+        let cut = Trace {
+            time: high.time[..count].to_vec(),
+            nodes: [high.nodes[0][..count].to_vec(), high.nodes[1][..count].to_vec()],
+            offset: high.offset[..count].to_vec(),
+            vssv: high.vssv[..count].to_vec(),
+        };
+        assert!(judged(&cut, Stored::High, Mode::Retention).unwrap_err().0.contains("does not cover"));
+        assert!(judged(&cut, Stored::High, Mode::Edge).is_ok());
+    }
+
+    #[test]
+    fn missing_or_garbled_waveforms_fail() {
+        let text = std::fs::read_to_string(format!("{CASES}/margin_traces_offset_ramp.txt")).unwrap();
+        let refused = |text: &str| traces(text, "t.txt", &nodes()).unwrap_err().0;
+        assert!(refused("").contains("t.txt: rule table: empty"));
+        assert!(refused(&text.replace("v(s2_low)", "v(s3_low)")).ends_with("rule waveform: no column v(s2_low)"));
+        assert!(refused(&text.replace(" time ", " when ")).contains("the first column is not time"));
+        assert!(refused(&text.replacen("1.60000000e+00", "nan", 1)).contains("'nan' is not a finite number"));
+        assert!(refused(&text.replacen(" 1.55000000e+00\n", "\n", 1)).contains("7 values under 8 names"));
+        assert!(refused(&text.replacen("8.90000000e-07", "9.20000000e-07", 1)).contains("t.txt:6: rule waveform: time falls"));
+        let first: String = text.lines().take(2).map(|l| format!("{l}\n")).collect();
+        assert!(refused(&first).contains("1 points, fewer than 2"));
+        let missing = read_traces(Path::new("no/traces.txt"), &nodes()).unwrap_err().0;
+        assert!(missing.starts_with("no/traces.txt: rule file: ngspice wrote no waveforms"), "{missing}");
+    }
+
+    #[test]
+    fn stimulus_times_must_follow_each_other() {
+        TIMES.check("m.sp").unwrap();
+        let late = Times { offset_start: 1e-9, ..TIMES };
+        assert!(late.check("m.sp").unwrap_err().0.starts_with("m.sp: rule stimulus: hold_time 5e-9, offset_start 1e-9"));
+        assert!(Times { read: 1e-6, ..TIMES }.check("m.sp").is_err());
+        assert!(Times { offset_stop: f64::NAN, ..TIMES }.check("m.sp").is_err());
     }
 
     // ---- netlist and deck ----
@@ -640,26 +977,41 @@ mod tests {
             assert_eq!(gate_of(&prepared.opened, device), gate);
         }
 
-        // one magnitude a copy; the high node's gates lowered, the low node's raised
-        let sources: Vec<&str> = prepared.deck.lines().filter(|l| l.starts_with('e') || l.starts_with("voffset")).collect();
+        // one level a copy times the ramp; the high node's gates lowered, the
+        // low node's raised
+        let offsets = prepared.deck.split_once("* ---- offsets on the storage gates ----\n").unwrap().1;
+        let sources: Vec<&str> = offsets.lines().collect();
         assert_eq!(
             sources,
             [
-                "voffset_high offset_high 0 0",
+                ".csparam offset_start = {offset_start}",
+                ".csparam offset_stop = {offset_stop}",
+                "vramp offset_late 0 pwl(0 0 {offset_start} 0 {offset_stop} 1)",
+                "vedge offset_ramp offset_late 0",
+                "voffset_high level_high 0 0",
+                "boffset_high offset_high 0 v = v(level_high) * v(offset_ramp)",
                 "eoffset_s1_high s1__gate_high s1_high offset_high 0 -1",
                 "eoffset_s2_high s2__gate_high s2_high offset_high 0 1",
-                "voffset_low offset_low 0 0",
+                "voffset_low level_low 0 0",
+                "boffset_low offset_low 0 v = v(level_low) * v(offset_ramp)",
                 "eoffset_s1_low s1__gate_low s1_low offset_low 0 1",
                 "eoffset_s2_low s2__gate_low s2_low offset_low 0 -1",
+                ".end",
             ]
         );
         assert!(prepared.deck.starts_with("* margin LATCH_X : hand-written latch held against gate offsets\n.include /"));
         assert!(prepared.deck.contains("\n.include opened.spice\n.options gmin=1e-15\n"));
         assert!(prepared.deck.ends_with("\n.end\n"));
 
-        let commands = probe_commands([300.0, 412.5], &prepared.nodes);
-        assert!(commands.starts_with("alter voffset_high = 3.000000e-1\nalter voffset_low = 4.125000e-1\nrun\n"), "{commands}");
-        assert!(commands.contains("meas tran s2_low_least min v(s2_low) from=$&hold_time to=$&read_time\n"));
+        let commands = probe_commands([300.0, 412.5], &prepared.nodes, Mode::Retention, &TIMES);
+        assert_eq!(
+            commands,
+            "alter vedge = 0\nalter voffset_high = 3.000000e-1\nalter voffset_low = 4.125000e-1\nrun\n\
+             wrdata traces.txt v(vssv) v(offset_high) v(s1_high) v(s2_high) v(offset_low) v(s1_low) v(s2_low)\n"
+        );
+        let commands = probe_commands([300.0, 412.5], &prepared.nodes, Mode::Edge, &TIMES);
+        assert!(commands.starts_with("alter vedge = 1\n"), "{commands}");
+        assert!(commands.contains("\ntran 1e-9 1e-7\nwrdata "), "{commands}");
     }
 
     #[test]
@@ -707,13 +1059,16 @@ mod tests {
         assert!(refused(&format!("{}.end\n", stimulus())).contains(".end is not allowed"));
         assert!(refused(&stimulus().replace(".tran 1n {tstop} 0 10n\n", "")).ends_with("rule stimulus: no .tran"));
         assert!(refused(&stimulus().replace(".csparam read_time", ".csparam stop_time")).ends_with("no .csparam read_time"));
+        assert!(refused(&stimulus().replace(".param offset_start = 20n", ".param ramp_start = 20n")).ends_with("no .param offset_start"));
+        assert!(refused(&stimulus().replace(".param offset_stop ", ".param ramp_stop ")).ends_with("no .param offset_stop"));
+        assert!(refused(&stimulus().replace("vvssv   vssv", "vvssv   vssx")).ends_with("no source on net vssv"));
     }
 
     #[test]
     fn copies_must_carry_the_storage_nets_in_order() {
         let swapped = stimulus().replace("s1_low s1__gate_low s2_low s2__gate_low", "s2_low s2__gate_low s1_low s1__gate_low");
         let message = refused(&swapped);
-        assert!(message.starts_with("m.sp:22: rule stimulus: xcopy_low of LATCH_X must end with s1_high"), "{message}");
+        assert!(message.starts_with("m.sp:25: rule stimulus: xcopy_low of LATCH_X must end with s1_high"), "{message}");
         let missing = stimulus().replace("xcopy_low c cb", "* xcopy_low c cb");
         assert!(refused(&missing).contains("0 copies of LATCH_X store s1 low"));
         let twice = format!("{}xcopy_again c cb q2 vpwr 0 vpwr 0 s1_high s1__gate_high s2_high s2__gate_high LATCH_X\n", stimulus());
