@@ -118,14 +118,17 @@ fn the_isolator_margin_is_printed_after_its_stored_values() {
     assert!((value("hold_check_n1_high_mv") - (high - 10.0)).abs() < 0.11, "{stdout}");
     assert_eq!(value("edge_offset_mv"), value("edge_offset_n1_high_mv").min(value("edge_offset_n1_low_mv")));
 
-    // each check flip comes after the offsets start to ramp at 0.1 us, at an
-    // offset no larger than the found one
+    // Each check flip comes after the offsets start to ramp at 0.1 us. By
+    // hand, the offset then rises to the found one at 1.1 us, and VSSV from
+    // 1.1 us to 1800 mV at 11.1 us.
     for (label, found) in [("n1_high", high), ("n1_low", low)] {
         let time = value(&format!("flip_time_{label}_us"));
-        let offset = value(&format!("flip_offset_{label}_mv"));
         assert!(time > 0.1 && time < 12.1, "{stdout}");
-        assert!(offset > found - 10.0 && offset <= found + 0.05, "{stdout}");
-        assert!(value(&format!("flip_vssv_{label}_mv")) >= 0.0, "{stdout}");
+        let offset = found * ((time - 0.1) / 1.0).min(1.0);
+        let vssv = 1800.0 * ((time - 1.1) / 10.0).clamp(0.0, 1.0);
+        assert!((value(&format!("flip_offset_{label}_mv")) - offset).abs() < 0.2, "{stdout}");
+        assert!((value(&format!("flip_vssv_{label}_mv")) - vssv).abs() < 0.1, "{stdout}");
+        assert!(offset > found - 10.0, "{stdout}");
     }
     assert!(dir.join("margin/deck.sp").is_file());
 }

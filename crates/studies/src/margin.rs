@@ -668,8 +668,8 @@ pub fn run(study: &Study, plan: &Plan) -> Result<Margin> {
     Ok(Margin { labels, found, edge, offset_mv, edge_offset_mv, runs, seconds: started.elapsed().as_secs_f64() })
 }
 
-// Lines for sign-off: each stored value with its check runs and the flip of
-// the check at the found offset, its edge search, and both margins. The
+// Lines for sign-off: each stored value with its check runs, the flip of the
+// check at the found offset, and its edge search, then both margins. The
 // margin rows take offset_mv.
 pub fn figures(margin: &Margin) -> String {
     let mut text = String::new();
@@ -681,6 +681,7 @@ pub fn figures(margin: &Margin) -> String {
         writeln!(text, "flip_offset_{label}_mv = {:.1}", found.flip.offset_mv + 0.0).ok();
         writeln!(text, "flip_vssv_{label}_mv = {:.1}", found.flip.vssv * 1e3 + 0.0).ok();
         writeln!(text, "edge_offset_{label}_mv = {:.1}", edge.offset_mv).ok();
+        writeln!(text, "edge_flip_time_{label}_us = {:.4}", edge.flip.time * 1e6).ok();
     }
     writeln!(text, "offset_mv = {:.1}", margin.offset_mv).ok();
     writeln!(text, "edge_offset_mv = {:.1}", margin.edge_offset_mv).ok();
@@ -812,6 +813,37 @@ mod tests {
             })
         });
         assert!(outcome.unwrap_err().0.contains("s1_low: the check run at 290.8 mV, 10 mV below the found offset, flipped"));
+    }
+
+    #[test]
+    fn figures_give_both_margins_and_each_flip() {
+        let found = |offset_mv: f64, flip: Flip| Found { offset_mv, holds_mv: offset_mv - 10.0, steps: 9, flip };
+        let margin = Margin {
+            labels: labels(),
+            found: [
+                found(740.2, Flip { time: 1.10213e-6, offset_mv: 740.2, vssv: 3.8e-4 }),
+                found(732.4, Flip { time: 1.0947e-6, offset_mv: 728.61, vssv: -0.0 }),
+            ],
+            edge: [found(736.3, Flip { time: 1.05e-8, offset_mv: 736.3, vssv: 0.0 }), found(732.4, flip_at(732.4))],
+            offset_mv: 732.4,
+            edge_offset_mv: 732.4,
+            runs: 52,
+            seconds: 1.0,
+        };
+        let text = figures(&margin);
+        for line in [
+            "offset_s1_high_mv = 740.2\n",
+            "hold_check_s1_high_mv = 730.2\n",
+            "flip_time_s1_high_us = 1.1021\n",
+            "flip_vssv_s1_high_mv = 0.4\n",
+            "edge_offset_s1_high_mv = 736.3\n",
+            "edge_flip_time_s1_high_us = 0.0105\n",
+            "flip_offset_s1_low_mv = 728.6\n",
+            "flip_vssv_s1_low_mv = 0.0\n",
+        ] {
+            assert!(text.contains(line), "{line}{text}");
+        }
+        assert!(text.ends_with("offset_mv = 732.4\nedge_offset_mv = 732.4\n"), "{text}");
     }
 
     // ---- verdict of one run ----
