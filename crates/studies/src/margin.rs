@@ -469,9 +469,8 @@ pub fn check_stimulus(text: &str, file: &str, cell: &str, nodes: &[String; 2]) -
 }
 
 // The stimulus with the sign-off header, the opened netlist and one offset
-// level for each copy. The level times a ramp from offset_start to
-// offset_stop feeds the copy's gate sources with the signs that oppose its
-// stored value. vedge at 1 lifts the ramp to full from the start.
+// source for each copy, which feeds the copy's gate sources with the signs
+// that oppose its stored value. Each probe rewrites the source's waveform.
 pub fn deck(stimulus: &str, header: &Path, netlist: &Path, nodes: &[String; 2]) -> String {
     let (title, body) = stimulus.split_once('\n').unwrap_or((stimulus, ""));
     let mut text = format!(
@@ -484,12 +483,9 @@ pub fn deck(stimulus: &str, header: &Path, netlist: &Path, nodes: &[String; 2]) 
     }
     text.push_str("\n* ---- offsets on the storage gates ----\n");
     text.push_str(".csparam offset_start = {offset_start}\n.csparam offset_stop = {offset_stop}\n");
-    text.push_str("vramp offset_late 0 pwl(0 0 {offset_start} 0 {offset_stop} 1)\nvedge offset_ramp offset_late 0\n");
     for stored in STORED {
-        let tag = stored.tag();
         let magnitude = offset_net(stored);
-        writeln!(text, "{} level_{tag} 0 0", offset_source(stored)).ok();
-        writeln!(text, "b{magnitude} {magnitude} 0 v = v(level_{tag}) * v(offset_ramp)").ok();
+        writeln!(text, "{} {magnitude} 0 pwl(0 0 {{offset_start}} 0 {{offset_stop}} 0)", offset_source(stored)).ok();
         for (node, sign) in nodes.iter().zip(stored.signs()) {
             writeln!(
                 text,
@@ -509,12 +505,18 @@ pub fn deck(stimulus: &str, header: &Path, netlist: &Path, nodes: &[String; 2]) 
 pub const SETUP: &str = "set wr_singlescale\nset wr_vecnames\nprint margin_supply hold_time offset_start offset_stop read_time";
 
 // Commands for one transient at the given offsets, in mV, of both copies.
-// An edge run stops where the ramp would start, with a 1 ns step.
+// An edge run holds the offset from the start, so the operating point is
+// solved with it as before the ramp was added, and stops where the ramp
+// would start, with a 1 ns step.
 pub fn probe_commands(offsets_mv: [f64; 2], nodes: &[String; 2], mode: Mode, times: &Times) -> String {
     let mut text = String::new();
-    writeln!(text, "alter vedge = {}", if mode == Mode::Edge { 1 } else { 0 }).ok();
     for (stored, offset) in STORED.iter().zip(offsets_mv) {
-        writeln!(text, "alter {} = {:.6e}", offset_source(*stored), offset * 1e-3).ok();
+        let level = offset * 1e-3;
+        let points = match mode {
+            Mode::Retention => format!("0 0 {:e} 0 {:e} {level:.6e}", times.offset_start, times.offset_stop),
+            Mode::Edge => format!("0 {level:.6e} {:e} {level:.6e}", times.offset_start),
+        };
+        writeln!(text, "alter @{}[pwl] = [ {points} ]", offset_source(*stored)).ok();
     }
     match mode {
         Mode::Retention => text.push_str("run\n"),
@@ -1009,8 +1011,8 @@ mod tests {
             assert_eq!(gate_of(&prepared.opened, device), gate);
         }
 
-        // one level a copy times the ramp; the high node's gates lowered, the
-        // low node's raised
+        // one source a copy; the high node's gates lowered, the low node's
+        // raised
         let offsets = prepared.deck.split_once("* ---- offsets on the storage gates ----\n").unwrap().1;
         let sources: Vec<&str> = offsets.lines().collect();
         assert_eq!(
@@ -1018,14 +1020,10 @@ mod tests {
             [
                 ".csparam offset_start = {offset_start}",
                 ".csparam offset_stop = {offset_stop}",
-                "vramp offset_late 0 pwl(0 0 {offset_start} 0 {offset_stop} 1)",
-                "vedge offset_ramp offset_late 0",
-                "voffset_high level_high 0 0",
-                "boffset_high offset_high 0 v = v(level_high) * v(offset_ramp)",
+                "voffset_high offset_high 0 pwl(0 0 {offset_start} 0 {offset_stop} 0)",
                 "eoffset_s1_high s1__gate_high s1_high offset_high 0 -1",
                 "eoffset_s2_high s2__gate_high s2_high offset_high 0 1",
-                "voffset_low level_low 0 0",
-                "boffset_low offset_low 0 v = v(level_low) * v(offset_ramp)",
+                "voffset_low offset_low 0 pwl(0 0 {offset_start} 0 {offset_stop} 0)",
                 "eoffset_s1_low s1__gate_low s1_low offset_low 0 1",
                 "eoffset_s2_low s2__gate_low s2_low offset_low 0 -1",
                 ".end",
@@ -1038,11 +1036,12 @@ mod tests {
         let commands = probe_commands([300.0, 412.5], &prepared.nodes, Mode::Retention, &TIMES);
         assert_eq!(
             commands,
-            "alter vedge = 0\nalter voffset_high = 3.000000e-1\nalter voffset_low = 4.125000e-1\nrun\n\
+            "alter @voffset_high[pwl] = [ 0 0 1e-7 0 1.1e-6 3.000000e-1 ]\n\
+             alter @voffset_low[pwl] = [ 0 0 1e-7 0 1.1e-6 4.125000e-1 ]\nrun\n\
              wrdata traces.txt v(vssv) v(offset_high) v(s1_high) v(s2_high) v(offset_low) v(s1_low) v(s2_low)\n"
         );
         let commands = probe_commands([300.0, 412.5], &prepared.nodes, Mode::Edge, &TIMES);
-        assert!(commands.starts_with("alter vedge = 1\n"), "{commands}");
+        assert!(commands.starts_with("alter @voffset_high[pwl] = [ 0 3.000000e-1 1e-7 3.000000e-1 ]\n"), "{commands}");
         assert!(commands.contains("\ntran 1e-9 1e-7\nwrdata "), "{commands}");
     }
 
