@@ -324,10 +324,12 @@ isolat_standby_current  max 1 uA      1e-05    0.002    ff      current into VGN
 rdff_retained           min 1         1        1        all     Q kept for both values through the power-down and power-up order
 rdff_vssv_standby       min 90 %      99.9999  99.993   ff      VSSV 2 ns before SLEEP_B rises, lower of the two copies
 rdff_standby_current    max 1 uA      2e-05    0.0015   ff      current into VGND late in standby, larger of the two copies
-isolat_margin           min 100 mV    732.4    664.1    sf      least gate offset that flips the ISOLAT_2 latch while VSSV ramps in 10 us
-rdff_margin             min 100 mV    730.5    634.8    sf      least gate offset that flips the RDFF_1 slave while VSSV ramps in 10 us
+isolat_margin           min 100 mV    732.4    664.1    sf      least gate offset that flips the ISOLAT_2 latch in retention, ramped in over 1 us and held while VSSV ramps in 10 us
+rdff_margin             min 100 mV    730.5    634.8    sf      least gate offset that flips the RDFF_1 slave in retention, ramped in over 1 us and held while VSSV ramps in 10 us
 isolat_snm_sigmas       min 6         40.47    40.47    tt      butterfly noise margin of ISOLAT_2, mean over sigma of 30 mismatch draws, two samples at tt
 rdff_snm_sigmas         min 6         24.98    23.49    tt      butterfly noise margin of RDFF_1, mean over sigma of 30 mismatch draws, two samples at tt
+isolat_snm_least        min 100 mV    683.5    683.5    tt      butterfly noise margin of the least of 30 mismatch draws of ISOLAT_2, two samples at tt
+rdff_snm_least          min 100 mV    630.4    630.4    tt      butterfly noise margin of the least of 30 mismatch draws of RDFF_1, two samples at tt
 footer_keeper_leakage   max 1 nA      0.001    0.003    ff      current into VSSV held at 0 V, SLEEP_B at VDD
 footer_keeper_crowbar   max 1 %       0.009    0.025    ff      peak current through keeper and footer over a DC sweep of SLEEP_B, in % of the footer's on current
 standby_settled_vssv    min 97 %      100.0    99.993   ff      VSSV where leakage balances, FOOTER_8 and SCP_4 off, INV_4 load in each input state
@@ -651,23 +653,24 @@ table. The kit's tables themselves are not re-simulated here.
 --------------------
 
 The retention margin of a storage cell is the smallest threshold offset at
-which its cross-coupled pair loses the stored value while VSSV ramps slowly.
-``escrow margin CELL`` reads the netlist that sign-off extracted and finds the
-devices of the pair by their gate nets. These are the storage nodes that the
-library names for the cell (N1 and N2 of ISOLAT_2, S1 and S2 of RDFF_1), never
-device numbers, because sign-off renumbers devices. A copy of the netlist
-moves every loop gate of a node onto its own net, and a voltage source from
-the node to that net then sits in series with each of those gates. Clock and
-enable gates and the output stage keep their nets. The sources of one copy
-share one offset magnitude, with the signs that oppose its stored value, so
-the gates of the high node are lowered and those of the low node raised. This
-is the sense of Seevinck's static noise margin.
+which its cross-coupled pair loses the stored value while the cell is in
+retention. ``escrow margin CELL`` reads the netlist that sign-off extracted
+and finds the devices of the pair by their gate nets. These are the storage
+nodes that the library names for the cell (N1 and N2 of ISOLAT_2, S1 and S2 of
+RDFF_1), never device numbers, because sign-off renumbers devices. A copy of
+the netlist moves every loop gate of a node onto its own net, and a voltage
+source from the node to that net then sits in series with each of those
+gates. Clock and enable gates and the output stage keep their nets. The
+sources of one copy follow one offset waveform, with the signs that oppose its
+stored value, so the gates of the high node are lowered and those of the low
+node raised. This is the sense of Seevinck's static noise margin.
 
-The cell is written, put into retention and held there while VSSV ramps. VSSV
-is a forced source, and an INV_4 on it drives A of ISOLAT_2 or D of RDFF_1,
-as in the block. RDFF_1's master and first clock inverter are on VSSV inside
-the cell and follow the ramp too. The stimulus of each cell is in
-``benches/margin/CELL.sp`` and has the times in the following table.
+The cell is written and put into retention with the sources at zero. The
+offsets then ramp in over 1 us, and once they are full VSSV ramps from 0 V to
+VDD in 10 us. VSSV is a forced source, and an INV_4 on it drives A of ISOLAT_2
+or D of RDFF_1, as in the block. RDFF_1's master and first clock inverter are
+on VSSV inside the cell and follow the ramp too. The stimulus of each cell is
+in ``benches/margin/CELL.sp`` and has the times in the following table.
 
 =========  ============================================  ==============================================
 time       ISOLAT_2                                      RDFF_1
@@ -676,62 +679,106 @@ time       ISOLAT_2                                      RDFF_1
 2 ns                                                     CLK rises and the slave takes the value
 5 ns       FENCE rises and the keeper holds N1           CLK falls and the slave holds S1
 8 ns                                                     RET rises and keeps the internal clock low
-20 ns      VSSV starts its ramp from 0 V                 VSSV starts its ramp from 0 V
-10.02 us   VSSV reaches VDD                              VSSV reaches VDD
-11.019 us  the storage nodes are read                    the storage nodes are read
+100 ns     the offsets start to ramp from 0 mV           the offsets start to ramp from 0 mV
+1.1 us     the offsets are full and VSSV starts to rise  the offsets are full and VSSV starts to rise
+11.1 us    VSSV reaches VDD                              VSSV reaches VDD
+12.099 us  the storage nodes are read                    the storage nodes are read
 =========  ============================================  ==============================================
 
-A run flips when either storage node crosses half of VDD at any time between
-the hold time (5 ns) and the reading time, and both nodes end on the other
-side. A crossing from which the pair recovers is neither a hold nor a flip,
-and it fails the search. Both stored values are searched in lockstep, as two
-copies in one deck, so each transient advances both searches. The bisection
-runs between 0 and 1000 mV, which lies above half of every corner's supply.
-A copy that flips at 0 mV or holds at 1000 mV fails the search. Nine halvings
-bring the bracket to 1.95 mV (the limit is 2 mV in at most 12 steps). Two
-further runs then check the result. Each copy must flip at its found offset
-and hold at 10 mV less. The whole search is 13 transients in one ngspice
-session, with the models loaded once. A failed ngspice run, a failed measure
-or a failed check ends the command with an error and no figure, so the row
-fails.
+Each run writes the storage nodes, the offset and VSSV of both copies to a
+waveform file, which the search reads back. A run flips when either storage
+node crosses half of VDD between the hold time (5 ns) and the reading time,
+and both nodes end on the other side. The time of the flip is the first such
+crossing, taken on a straight line between the points of the waveform, and the
+offset and VSSV at the flip are read at that time. A flip during the offset
+ramp, during the VSSV ramp or after it is a retention flip. A flip before
+100 ns came with the sources at zero, so it is a failed capture and never a
+margin, and it fails the search. A crossing from which the pair recovers is
+neither a hold nor a flip, and it fails the search too.
+
+Both stored values are searched in lockstep, as two copies in one deck, so
+each transient advances both searches. The bisection runs between 0 and
+1000 mV, which lies above half of every corner's supply. A copy that flips at
+0 mV or holds at 1000 mV fails the search. Nine halvings bring the bracket to
+1.95 mV (the limit is 2 mV in at most 12 steps). Two further runs then check
+the result. Each copy must flip at its found offset and hold at 10 mV less. A
+failed ngspice run, a missing waveform file, a value that is not a number, a
+missing column, a time that runs backwards or a failed check ends the command
+with an error and no figure, so the row fails.
+
+The edge margin is found by a second search with the offsets present from the
+start of the run, as the search applied them before the ramp was added. Its
+runs stop at 100 ns, where the ramp would begin, so a flip in them happens at
+the FENCE or CLK edge that closes the cell. With the offsets present, a later
+flip would be a retention flip, which the first search already finds, so the
+edge runs need not go on. Both searches run in one ngspice session with the
+models loaded once, 26 transients in all.
 
 The benches ``margin_isolat`` and ``margin_rdff`` run ``escrow margin`` as
 sign-off command benches on sign-off's own header and extracted netlists of
-the cell and INV_4, with gmin at 1e-15 S. Each prints the offset of both
-stored values, the offsets of its two check runs and ``offset_mv``, the
-smaller of the two, which the rows isolat_margin and rdff_margin judge
-against 100 mV at every corner. The run ``signoff run
-signoff/escrow_latch.toml --only spec`` on this revision gave the offsets in
-the following table, in mV. The margin rows give the smaller of the two
-stored values, and the worst corner of each cell is in bold.
+the cell and INV_4, with gmin at 1e-15 S. Each prints the figures in the
+following table, where LABEL names the first storage node and its stored
+value (n1_high, s1_low).
 
-=================================  =====  =====  =====  =========  =====
-cell and stored value              tt     ss     ff     sf         fs
-=================================  =====  =====  =====  =========  =====
-ISOLAT_2, N1 high (X low)          740.2  681.6  695.3  675.8      763.7
-ISOLAT_2, N1 low (X high)          732.4  671.9  695.3  664.1      765.6
-ISOLAT_2 margin (isolat_margin)    732.4  671.9  695.3  **664.1**  763.7
-RDFF_1, S1 high (Q high)           730.5  671.9  664.1  634.8      761.7
-RDFF_1, S1 low (Q low)             744.1  666.0  707.0  654.3      775.4
-RDFF_1 margin (rdff_margin)        730.5  666.0  664.1  **634.8**  761.7
-=================================  =====  =====  =====  =========  =====
+=======================  ============================================================
+figure                   meaning
+=======================  ============================================================
+offset_LABEL_mv          retention margin of the stored value
+flip_check_LABEL_mv      offset of the check run that flipped, the found offset
+hold_check_LABEL_mv      offset of the check run that held, 10 mV less
+flip_time_LABEL_us       time of the flip in the check run at the found offset
+flip_offset_LABEL_mv     offset that the sources applied at that flip
+flip_vssv_LABEL_mv       VSSV at that flip
+edge_offset_LABEL_mv     edge margin of the stored value
+edge_flip_time_LABEL_us  time of the flip in the edge check run at the found offset
+offset_mv                retention margin, the smaller of the two stored values
+edge_offset_mv           edge margin, the smaller of the two stored values
+=======================  ============================================================
+
+The rows isolat_margin and rdff_margin judge ``offset_mv``, the retention
+margin, against 100 mV at every corner. The run ``signoff run
+signoff/escrow_latch.toml --only spec`` on this revision gave the margins in
+the following table, in mV. Where the edge margin is smaller than the
+retention margin it is given in parentheses, and the worst corner of each
+cell is in bold.
+
+=================================  =====  =============  =====  =============  =============
+cell and stored value              tt     ss             ff     sf             fs
+=================================  =====  =============  =====  =============  =============
+ISOLAT_2, N1 high (X low)          740.2  681.6          695.3  675.8          767.6 (763.7)
+ISOLAT_2, N1 low (X high)          732.4  671.9          695.3  664.1          765.6
+ISOLAT_2 margin (isolat_margin)    732.4  671.9          695.3  **664.1**      765.6 (763.7)
+RDFF_1, S1 high (Q high)           730.5  671.9          664.1  634.8          761.7
+RDFF_1, S1 low (Q low)             744.1  699.2 (666.0)  707.0  656.2 (654.3)  775.4
+RDFF_1 margin (rdff_margin)        730.5  671.9 (666.0)  664.1  **634.8**      761.7
+=================================  =====  =============  =====  =============  =============
 
 Every check run of that sign-off run flipped at the found offset and held
-10 mV below it. Both cells are above the goal of 200 mV at every corner, by a
-factor of more than three, and sf is the worst corner of both. The ten
-searches took 3.5 to 6.5 s each and 26 s together on two cores, out of 80 s
-for the whole spec check.
+10 mV below it, and every copy that held kept its value through the whole
+VSSV ramp. Both cells are above the goal of 200 mV at every corner, by a
+factor of more than three, and sf is the worst corner of both. Every
+retention flip of a check run came between 1.090 and 1.120 us, at the end of
+the offset ramp or within 20 ns after it, with VSSV at 3.2 mV or less, so the
+VSSV ramp flipped no copy that the offsets had not already brought to its
+limit. The offset at the flip lay between the hold check and the found offset.
+At tt the N1 low copy of ISOLAT_2, for example, flipped at 1.0947 us, when its
+offset had reached 728.6 of its 732.4 mV.
+
+The edge flips came between 5.5 and 36.7 ns, within 32 ns of the edge that
+closes the cell. The edge margin is below the retention margin of its stored
+value in three places, and below the cell's margin at two corners, RDFF_1 at
+ss (666.0 against 671.9 mV) and ISOLAT_2 at fs (763.7 against 765.6 mV). The
+largest gap is that of RDFF_1's S1 low at ss, 33.2 mV. A run of its edge deck
+at 670 mV showed why. The operating point with the offsets present holds S1
+high, so the CLK pulse must write S1 low against that state, and S2 reaches
+only 1.24 V of the 1.6 V supply before CLK falls. The closing slave then
+returns to S1 high within about 1 ns. The edge margin therefore depends on
+the state in which the operating point leaves a copy, while the retention
+margin does not, because its copies are written with the sources at zero.
 
 A common offset is not the same number of sigma for the n-channel and the
-p-channel devices, so the margin is given in mV only. Both latches sit on
-VGND with their inputs shut off in retention, and the ramp reaches them only
-through leakage and coupling. In a run of the tt decks at less than 1 mV above
-each found offset, every flip came within 4 ns of the hold time, before VSSV
-started to rise. The offsets are present from the start of the run, so the
-FENCE or CLK edge that closes the latch is part of the test. With the offsets
-of ISOLAT_2 instead ramped in over 3 us after FENCE rose, the copies at tt
-flipped between 735 and 740 mV (N1 high) and between 730 and 735 mV (N1 low),
-so that edge moves the result by less than 6 mV.
+p-channel devices, so the margin is given in mV only. The time of the search
+is given in section 7.
 
 4.5 Butterfly noise margin and mismatch
 ---------------------------------------
@@ -788,9 +835,12 @@ RDFF_1    S1          high   728.5      Q = 1
 ========  ==========  =====  =========  ============
 
 The butterfly noise margin is the smaller lobe, 730.5 mV for ISOLAT_2 and
-728.5 mV for RDFF_1. The margin search of section 4.4 found 732.4 mV and
-730.5 mV at tt, so the two sources agree within 0.3% for both cells, against
-the 10% that the method allows.
+728.5 mV for RDFF_1. The retention margins of section 4.4 at tt are 732.4 mV
+and 730.5 mV, so the two sources agree within 0.3% for both cells, against
+the 10% that the method allows. Stored value by stored value, the retention
+margin lies 0.7 to 2.0 mV above its lobe (N1 low 732.4 against 730.5 mV, N1
+high 740.2 against 739.5 mV, S1 low 744.1 against 742.5 mV and S1 high 730.5
+against 728.5 mV), within the 2 mV step of the bisection.
 
 The kit's mismatch sections (tt_mm for tt) set MC_MM_SWITCH to 1, and every
 instance of a device subcircuit then draws its own threshold shift with
@@ -809,9 +859,16 @@ the seed and the supply from sign-off's header. The rows isolat_snm_sigmas and
 rdff_snm_sigmas hold the mean over sigma of the 30 draws to at least 6. Only a
 row's samples turn on the mismatch models, and two samples are the fewest that
 sign-off takes, so each cell costs two model loads of 30 draws each. A draw's
-margin is its smaller lobe, and sigma is the sample standard deviation. The
-run ``signoff run signoff/escrow_latch.toml --only spec`` gave the following
-values.
+margin is its smaller lobe, and sigma is the sample standard deviation.
+
+A draw whose smaller lobe is zero or less holds only one state. It fails the
+run with an error that names the draw, and no figure is printed, because the
+mean over sigma hides such a draw. Twenty-nine draws at 720 mV and one at
+0 mV give a mean over sigma of 5.3, and among 100 draws the same dead draw
+gives 9.9, which would pass. The least draw of each sample is printed as
+``snm_least_mv``, and the rows isolat_snm_least and rdff_snm_least hold it to
+the specification's margin floor of 100 mV in every sample. The run ``signoff
+run signoff/escrow_latch.toml --only spec`` gave the following values.
 
 ========  ======  =====  =========  ==========  ==========  ==========
 cell      sample  draws  mean (mV)  sigma (mV)  least (mV)  mean/sigma
@@ -824,7 +881,7 @@ RDFF_1    2       30     717.0      30.5        647.7       23.49
 
 The means lie 1.2% to 1.4% below the nominal margin of ISOLAT_2 and 1.6% to
 2.1% below that of RDFF_1, because the smaller of two lobes that move apart
-is smaller on average. The common-offset margin of the search at tt lies 1.4%
+is smaller on average. The retention margin of section 4.4 at tt lies 1.4%
 to 1.7% (ISOLAT_2) and 1.9% to 2.5% (RDFF_1) above these means, within the 10%
 that the method allows. The margin is not restated in device sigma,
 because a common offset is a different number of sigma for each device. The
@@ -1235,6 +1292,14 @@ signoff/escrow_latch.toml snm_isolat --samples 2`` and the same for
 snm_rdff. It took 6.3 s and 15.3 s, two model loads of 30 draws for each
 cell. ``escrow butterfly`` for both cells side by side, each with its
 nominal run, took 28 s on two cores.
+
+The margin benches were timed in the run ``signoff run
+signoff/escrow_latch.toml --only spec`` on two cores (``taskset``), after the
+offset ramp and the edge search were added to them. One search of 26
+transients took 4.2 to 6.8 s for ISOLAT_2 and 7.5 to 8.3 s for RDFF_1,
+against 3.5 to 6.5 s for the 13 transients of the search before, and the
+whole spec check took 103 s against 80 s. The spec time in the table above
+was taken before that change, which should lengthen the CI run by about 23 s.
 
 8. Open items
 =============
