@@ -304,7 +304,9 @@ pub fn read_traces(path: &Path, nodes: &[String; 2]) -> Result<[Trace; 2]> {
 pub fn verdict(trace: &Trace, stored: Stored, supply: f64, times: &Times, mode: Mode, label: &str) -> Result<Option<Flip>> {
     let half = supply / 2.0;
     let (from, to) = times.window(mode);
-    let (first, last) = (trace.time[0], trace.time[trace.time.len() - 1]);
+    let (Some(&first), Some(&last)) = (trace.time.first(), trace.time.last()) else {
+        return Err(Error(format!("{label}: the waveform is empty")));
+    };
     if first > from + SLACK || last < to - SLACK {
         return Err(Error(format!(
             "{label}: the waveform runs from {first:e} to {last:e} s and does not cover {from:e} to {to:e} s"
@@ -955,6 +957,8 @@ mod tests {
         };
         assert!(judged(&cut, Stored::High, Mode::Retention).unwrap_err().0.contains("does not cover"));
         assert!(judged(&cut, Stored::High, Mode::Edge).is_ok());
+        let empty = Trace { time: Vec::new(), nodes: [Vec::new(), Vec::new()], offset: Vec::new(), vssv: Vec::new() };
+        assert!(judged(&empty, Stored::High, Mode::Edge).unwrap_err().0.ends_with("the waveform is empty"));
     }
 
     #[test]
