@@ -330,7 +330,16 @@ from it, and reported the five faults of the following table.
      - A flip during either ramp is a retention flip, and the offset and
        VSSV at the flip are printed. Only a flip before the offset ramp
        starts, with the sources at zero, is refused as a capture failure.
-     - MARGIN_TESTS
+     - The unit tests of ``crates/studies/src/margin.rs``: a flip before
+       the offset ramp is refused as a capture failure, a flip during the
+       offset ramp (400 mV at 0.9 us) and one during the VSSV ramp (0.9 V
+       at 6.1 us) are retention flips, and missing, garbled or empty
+       waveforms fail. The ngspice test
+       ``a_flip_before_the_offset_ramp_is_refused`` (studies crate), and
+       ``the_isolator_margin_is_printed_after_its_stored_values`` (escrow
+       crate), which checks the printed offset and VSSV at the flip against
+       the ramps by hand. Rows isolat_margin and rdff_margin are met at the
+       five corners, with retention flips at 1.090 to 1.120 us.
    * - 20
      - INV_4 A, ISOLAT_2 A and FOOTER_8 SLEEP_B were li1 from y 2.815 to
        3.145 um above the VGND track. An mcon on track 8 (y 2.89 um) has a
@@ -468,8 +477,23 @@ views. Each is listed with its fix and the test that covers it.
        the published figure was the margin at the edge that closes the
        latch, not in retention.
      - medium
-     - MARGIN_FIX
-     - MARGIN_TESTS
+     - The cell is put in retention with the sources at zero, the offsets
+       ramp in over 1 us, and VSSV then ramps to VDD in 10 us. The offset and
+       VSSV at the flip are printed. A second search in the same ngspice
+       session applies the offsets from the start, and its result is printed
+       as the edge margin beside the row's retention margin.
+     - The unit tests of ``crates/studies/src/margin.rs``: a flip before
+       the offset ramp is refused as a capture failure, a flip during the
+       offset ramp (400 mV at 0.9 us) and one during the VSSV ramp (0.9 V
+       at 6.1 us) are retention flips, and missing, garbled or empty
+       waveforms fail. The ngspice test
+       ``a_flip_before_the_offset_ramp_is_refused`` (studies crate), and
+       ``the_isolator_margin_is_printed_after_its_stored_values`` (escrow
+       crate), which checks the printed offset and VSSV at the flip against
+       the ramps by hand. Rows isolat_margin and rdff_margin are met at the
+       five corners, with retention flips at 1.090 to 1.120 us. The edge margin lies below the
+       retention margin for RDFF_1 at ss and ISOLAT_2 at fs (datasheet
+       section 4.4).
    * - R7
      - The Monte Carlo accepted a draw with a lobe at or below zero, and 29
        draws at 720 mV with one dead draw still gave a mean over sigma of
@@ -478,11 +502,24 @@ views. Each is listed with its fix and the test that covers it.
      - A draw with a lobe at or below zero fails its run, and the least
        draw of each cell is an own row with the specification's 100 mV
        margin floor.
-     - DEAD_TESTS
+     - ``a_dead_draw_fails_first_or_last`` (studies crate, 30 and 100 draws,
+       the dead draw first and last, -3.1 mV fails and +1 uV passes) and
+       ``mean_sigma_and_the_least_draw`` (unequal least draws in both
+       orders). Rows isolat_snm_least and rdff_snm_least are met in both
+       samples.
    * - R8
      - RDFF_1's Q tables held the whole energy of the clock edge that moves
        Q while the CLK pin's own tables booked the clock's share again on
        every edge.
      - medium
-     - ENERGY_FIX
-     - ENERGY_TESTS
+     - An output's table holds the energy of the edge that moves it less
+       the related pin's own table at the same slew, because OpenSTA adds an
+       input pin's table on every edge of that pin. The characteriser keeps
+       the whole-edge energy and books it so when it writes the Liberty.
+     - ``tests/openroad/test_power.sh`` in ``make check``: OpenSTA's
+       ``report_power`` on a one-cell netlist against an ngspice transient
+       of the same sequence on the extracted netlist at tt, within 10% for
+       RDFF_1 and ISOLAT_2, while a copy with the old double booking misses
+       by about 18%. The unit tests
+       ``an_output_books_its_edge_less_the_related_pins_own_energy`` and
+       ``the_clock_share_is_left_on_the_clock_pin`` (characterize crate).
