@@ -18,7 +18,7 @@ module INV_4 (A, Y, VPWR, VSSV, VGND, VPB, VNB);
 
     specify
         // tt Liberty at 0.1224740 ns and 0.0052019 pF
-        (A => Y) = (0.0739110, 0.0321600);
+        (A => Y) = (0.0739210, 0.0321680);
     endspecify
 endmodule
 `endcelldefine

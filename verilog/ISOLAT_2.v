@@ -25,10 +25,10 @@ module ISOLAT_2 (A, FENCE, X, VPWR, VSSV, VGND, VPB, VNB);
 
     specify
         // tt Liberty at 0.1224740 ns and 0.0128731 pF
-        (A => X) = (0.2044690, 0.3203460);
-        (negedge FENCE => (X +: A)) = (0.2722620, 0.2873640);
+        (A => X) = (0.2047250, 0.3209400);
+        (negedge FENCE => (X +: A)) = (0.2723140, 0.2876780);
         // larger of the rising and falling data at 0.0100000 ns on FENCE and 0.0100000 ns on A
-        $setuphold(posedge FENCE, A, 0.2333374, -0.0701599);
+        $setuphold(posedge FENCE, A, 0.2339783, -0.0706177);
     endspecify
 endmodule
 `endcelldefine

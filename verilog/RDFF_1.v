@@ -27,14 +27,14 @@ module RDFF_1 (CLK, D, RET, Q, VPWR, VSSV, VGND, VPB, VNB);
 
     specify
         // tt Liberty at 0.1224740 ns and 0.0090016 pF
-        (posedge CLK => (Q +: D)) = (0.5960310, 0.5038890);
-        (negedge RET => (Q +: D)) = (0.5824770, 0.4903500);
+        (posedge CLK => (Q +: D)) = (0.5955700, 0.5048320);
+        (negedge RET => (Q +: D)) = (0.5821020, 0.4914070);
         // larger of the rising and falling data at 0.0100000 ns on CLK and 0.0100000 ns on D or RET
-        $setuphold(posedge CLK, D, 0.0328369, 0.2136536);
-        $hold(negedge CLK, negedge RET, -0.2242432);
+        $setuphold(posedge CLK, D, 0.0320129, 0.2131042);
+        $hold(negedge CLK, negedge RET, -0.2249756);
         // CLK high and low at 0.0100000 ns
-        $width(posedge CLK, 0.2839415);
-        $width(negedge CLK, 0.1924893);
+        $width(posedge CLK, 0.2841845);
+        $width(negedge CLK, 0.1918208);
     endspecify
 endmodule
 `endcelldefine

@@ -105,32 +105,11 @@ proc listed {kind item} {
 
 # Any warning or error while reading fails the run, so a port that the SDC
 # names and the netlist lacks, or a net that the SPEF cannot find, is caught.
-proc read_quietly {what args} {
-    sta::redirect_string_begin
-    set failed [catch {uplevel 1 $args} message]
-    set log [sta::redirect_string_end]
-    set rejected {}
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^(warning|error)} $line]} {
-            lappend rejected $line
-        }
-    }
-    if {$failed} {
-        lappend rejected $message
-    }
-    if {[llength $rejected] > 0} {
-        foreach line $rejected {
-            puts "timing: $what: $line"
-        }
-        fail "$what is not read cleanly"
-    }
-}
-
-read_quietly $liberty read_liberty $liberty
-read_quietly $netlist read_verilog $netlist
-read_quietly $netlist link_design $block
-read_quietly $sdc read_sdc $sdc
-read_quietly $spef read_spef $spef
+read_quietly timing $liberty read_liberty $liberty
+read_quietly timing $netlist read_verilog $netlist
+read_quietly timing $netlist link_design $block
+read_quietly timing $sdc read_sdc $sdc
+read_quietly timing $spef read_spef $spef
 
 set clocks [sta::all_clocks]
 if {[llength $clocks] == 0} {

@@ -35,6 +35,31 @@ proc read_clean {tag path} {
     }
 }
 
+# ---- OpenSTA inputs -------------------------------------------------------------
+
+# Runs a read command and fails through the caller's fail on any warning or
+# error that OpenSTA prints, because it only warns about much that it drops.
+proc read_quietly {tag what args} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $args} message]
+    set log [sta::redirect_string_end]
+    set rejected {}
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^(warning|error)} $line]} {
+            lappend rejected $line
+        }
+    }
+    if {$failed} {
+        lappend rejected $message
+    }
+    if {[llength $rejected] > 0} {
+        foreach line $rejected {
+            puts "$tag: $what: $line"
+        }
+        fail "$what is not read cleanly"
+    }
+}
+
 # ---- library facts --------------------------------------------------------------
 
 set facts_path [file normalize [file join [file dirname [info script]] .. facts.toml]]

@@ -29,31 +29,10 @@ file delete -force $report
 
 # A warning while reading fails the run, so that a pin, port or activity that
 # the tool drops is not taken as zero power.
-proc read_quietly {what args} {
-    sta::redirect_string_begin
-    set failed [catch {uplevel 1 $args} message]
-    set log [sta::redirect_string_end]
-    set rejected {}
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^(warning|error)} $line]} {
-            lappend rejected $line
-        }
-    }
-    if {$failed} {
-        lappend rejected $message
-    }
-    if {[llength $rejected] > 0} {
-        foreach line $rejected {
-            puts "power: $what: $line"
-        }
-        fail "$what is not read cleanly"
-    }
-}
-
-read_quietly $liberty read_liberty $liberty
-read_quietly $netlist read_verilog $netlist
-read_quietly $netlist link_design $top
-read_quietly $sdc read_sdc $sdc
+read_quietly power $liberty read_liberty $liberty
+read_quietly power $netlist read_verilog $netlist
+read_quietly power $netlist link_design $top
+read_quietly power $sdc read_sdc $sdc
 
 # ---- report -------------------------------------------------------------------------
 
