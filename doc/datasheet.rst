@@ -411,14 +411,14 @@ and constraints at slews of 0.01 ns on both pins.
 ================================  ============  ============  ====
 figure                            tt            ss            unit
 ================================  ============  ============  ====
-INV_4 A to Y, rise / fall         64.5 / 29.4   78.7 / 45.7   ps
-INV_4 A capacitance               8.8           8.6           fF
-ISOLAT_2 A to X, rise / fall      163 / 279     252 / 409     ps
-ISOLAT_2 FENCE to X, rise / fall  227 / 247     335 / 363     ps
-ISOLAT_2 setup, rise / fall       97 / 233      163 / 348     ps
-ISOLAT_2 hold, rise / fall        -70 / -202    -119 / -308   ps
-ISOLAT_2 A / FENCE capacitance    2.4 / 5.2     2.3 / 5.1     fF
-ISOLAT_2 leakage, least to most   3.7 to 11.4   17.9 to 27.9  pW
+INV_4 A to Y, rise / fall         64.6 / 29.4   78.7 / 45.7   ps
+INV_4 A capacitance               8.9           8.7           fF
+ISOLAT_2 A to X, rise / fall      164 / 280     253 / 410     ps
+ISOLAT_2 FENCE to X, rise / fall  227 / 247     335 / 364     ps
+ISOLAT_2 setup, rise / fall       97 / 234      163 / 349     ps
+ISOLAT_2 hold, rise / fall        -71 / -202    -120 / -309   ps
+ISOLAT_2 A / FENCE capacitance    2.4 / 5.2     2.4 / 5.1     fF
+ISOLAT_2 leakage, least to most   3.7 to 11.4   17.9 to 27.8  pW
 ================================  ============  ============  ====
 
 Sign-off's models checks (logic, liberty, arcs) re-simulate these tables and
@@ -470,12 +470,12 @@ pins.
 =================================  ==================  ==================  ====
 figure                             tt                  ss                  unit
 =================================  ==================  ==================  ====
-RDFF_1 CLK to Q, rise / fall       559 / 479           907 / 762           ps
-RDFF_1 RET to Q, rise / fall       543 / 463           866 / 721           ps
-RDFF_1 setup of D, rise / fall     -148 / 33           -230 / 93           ps
-RDFF_1 hold of D, rise / fall      214 / 68            342 / 17            ps
-RDFF_1 hold of RET falling         -224                -355                ps
-RDFF_1 CLK pulse, high / low       284 / 193           471 / 355           ps
+RDFF_1 CLK to Q, rise / fall       559 / 480           906 / 764           ps
+RDFF_1 RET to Q, rise / fall       543 / 464           865 / 723           ps
+RDFF_1 setup of D, rise / fall     -148 / 32           -229 / 91           ps
+RDFF_1 hold of D, rise / fall      213 / 67            342 / 17            ps
+RDFF_1 hold of RET falling         -225                -356                ps
+RDFF_1 CLK pulse, high / low       284 / 192           473 / 354           ps
 RDFF_1 CLK / D / RET capacitance   1.91 / 1.99 / 1.94  1.87 / 1.94 / 1.90  fF
 RDFF_1 leakage, least to most      12.5 to 21.6        22.5 to 29.0        pW
 =================================  ==================  ==================  ====
@@ -529,8 +529,8 @@ revision's ``make liberty`` gave the following figures.
 ========  =================  ==============  ==========  ==================  ==========
 cell      report_power (uW)  transient (uW)  difference  share twice (uW)    difference
 ========  =================  ==============  ==========  ==================  ==========
-RDFF_1    13.03              12.91           +0.9 %      15.27               +18.3 %
-ISOLAT_2  5.450              5.376           +1.4 %      6.375               +18.6 %
+RDFF_1    12.97              12.85           +0.9 %      15.18               +18.1 %
+ISOLAT_2  5.452              5.376           +1.4 %      6.378               +18.6 %
 ========  =================  ==============  ==========  ==================  ==========
 
 For ISOLAT_2, OpenSTA weighs the X table against A by 0.2 and the one against
@@ -656,26 +656,23 @@ project lowered gmin everywhere.
 
 RDFF_1 against sky130_fd_sc_hd__dfxtp_1 gave the following figures in
 ``escrow compare RDFF_1``, on the Liberty and extracted netlists of this
-revision. The two energy rows of the output against the clock, here and for
-ISOLAT_2, come from the run of ``escrow compare`` on the Liberty that books
-each joule once (section 4.1), and the other rows were unchanged in that run.
-The ratio is project over kit, and none is given where the signs differ.
+revision, whose Liberty books each joule once (section 4.1). The ratio is project over kit, and none is given where the signs differ.
 
 =================================  ====  ======  =====  =====
 figure                             unit  RDFF_1  kit    ratio
 =================================  ====  ======  =====  =====
 area                               um2   50.05   20.02  2.50
 CLK to Q delay, Q rising           ps    559     335    1.67
-CLK to Q delay, Q falling          ps    479     321    1.49
+CLK to Q delay, Q falling          ps    480     321    1.50
 Q transition, rising               ps    73      61     1.19
 Q transition, falling              ps    44      37     1.20
-setup, D rising                    ps    -144    59     none
-setup, D falling                   ps    55      122    0.45
+setup, D rising                    ps    -143    59     none
+setup, D falling                   ps    54      122    0.44
 hold, D rising                     ps    214     -35    none
-hold, D falling                    ps    48      -64    none
+hold, D falling                    ps    47      -64    none
 CLK capacitance                    fF    1.91    1.79   1.07
-CLK rise + fall energy, Q still    fJ    57.1    39.8   1.43
-CLK energy, Q rise + fall          fJ    41.0    38.5   1.07
+CLK rise + fall energy, Q still    fJ    56.7    39.8   1.42
+CLK energy, Q rise + fall          fJ    40.9    38.5   1.06
 leakage, mean of 16 and 8 states   pW    15.0    15.3   0.99
 leakage, largest state             pW    21.5    20.5   1.05
 =================================  ====  ======  =====  =====
@@ -702,7 +699,7 @@ X transition, rising               ps    49        74     0.67
 X transition, falling              ps    53        81     0.66
 setup, A rising                    ps    117       -9     none
 setup, A falling                   ps    323       313    1.03
-hold, A rising                     ps    -88       23     none
+hold, A rising                     ps    -89       23     none
 hold, A falling                    ps    -272      -209   1.30
 FENCE capacitance                  fF    5.17      1.65   3.13
 FENCE rise + fall energy, X still  fJ    14.1      25.0   0.56
