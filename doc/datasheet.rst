@@ -1643,3 +1643,14 @@ charge at the 1% average drop arriving in 0.3 ns lifts VSSV over one FOOTER_8
 by 35% (ss) to 44% (tt) of VDD, above the 20% of the sriso_bounce row, until
 the footer sizing study replaces the synthetic burst with the block's
 measured bounce.
+
+The timing gate of ``make timing`` finds the FENCE pins of ISOLAT_2 and the
+RET pins of RDFF_1 without a clock, and the A pins of ISOLAT_2 unconstrained,
+because these pins change only in the power-down and power-up orders, which
+the active-mode SDC does not time. They stand in ``signoff/pending`` under
+``misses:case:timing:regfile4`` until an SDC of the power-down order exists.
+
+RDFF_1 leaves 3 of its 16 horizontal met1 tracks free to the router, against
+7 in ISOLAT_2 and 13 in INV_4 (section 5.1). Its internal met1 cannot move to
+li1 in the present one-tier layout, so more free tracks wait for the two-tier
+RDFF_1 of the plan.
