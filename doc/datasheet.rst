@@ -1290,14 +1290,14 @@ period is 10 ns and the ideal clock has a transition of 0.1 ns. Inputs and
 outputs carry 20% of the period as their largest delay, and RET is launched
 from the falling edge of CLK as RDFF_1 requires.
 FENCE, SLEEP_B and PULSE_B change only with CLK stopped and are held at their
-active-mode values. The worst slacks of ``make check`` are listed in the
-following table.
+active-mode values. The worst slacks of the two-core CI run of section 7 are
+listed in the following table.
 
 ======  =============  ===========  ============
 corner  Liberty        setup (ns)   hold (ns)
 ======  =============  ===========  ============
-tt      tt_025C_1v80   7.005        0.286
-ss      ss_100C_1v60   6.431        0.158
+tt      tt_025C_1v80   7.009        0.286
+ss      ss_100C_1v60   6.437        0.158
 ======  =============  ===========  ============
 
 ``make timing`` fails at a corner on a negative setup or hold slack and on
@@ -1512,15 +1512,16 @@ supply    VPWR      1 piece of 7 wires and 10 vias in 1 entry, rail on 4 of 4 ro
 supply    VSSV      1 piece of 8 wires and 12 vias in 1 entry, rail on 4 of 4 rows
 supply    VGND      1 piece of 9 wires and 14 vias in 1 entry, track on 4 of 4 rows
 holdp     HOLDP X   no HOLDP in the block yet
-taps      row 0     worst 13.09 um at read_1_3 n-diffusion
-taps      row 1     worst 13.56 um at read_0_3 n-diffusion
-taps      row 2     worst 10.80 um at read_0_1 n-diffusion
-taps      row 3     worst 9.88 um at capture_3 p-diffusion
+taps      row 0     worst 11.71 um at read_0_3 n-diffusion
+taps      row 1     worst 14.00 um at read_1_3 n-diffusion
+taps      row 2     worst 12.39 um at capture_1 p-diffusion
+taps      row 3     worst 9.42 um at capture_0 p-diffusion
 taps      TAP       9 of 9 at the description's sites
 ========  ========  ================================================================
 
 ``check_power_grid`` passes for each supply. The figures come from ``make
-defcheck`` on this branch after ``make block``.
+defcheck`` in the two-core CI run of section 7. The worst cell of row 1 lies
+1.0 um inside the latch-up distance.
 
 
 
@@ -1528,36 +1529,39 @@ defcheck`` on this branch after ``make block``.
 ==========
 
 CI must end within 60 minutes on a two-core machine. The whole of ``.ci/run``
-on a fresh clone, with the crates fetched and the packages installed, took
-815 s on two cores (``taskset -c 0,1``) with the routed register file in
-``make check``. The characterisation times come from that run, where one
-ngspice process a corner runs the cells in turn on one core each, and are
-listed in the following table.
+on a fresh clone of this revision, with the crates fetched and the packages
+installed, took 703 s on two cores (``taskset -c 0,1``) of an otherwise idle
+machine, with the antenna check, the block check, the warning and timing
+gates and the report_power test in ``make check``. The characterisation
+times come from that run, where one ngspice process a corner runs the cells
+in turn on one core each, and are listed in the following table.
 
 ========  ========  ========
 cell      tt (s)    ss (s)
 ========  ========  ========
-ISOLAT_2  56        61
-RDFF_1    211       226
-INV_4     8         11
+ISOLAT_2  47        46
+RDFF_1    169       154
+INV_4     8         7
 FOOTER_8  6         7
 SCP_4     6         6
 ========  ========  ========
 
 The sign-off run of the same CI run took its checks in the times of the
-following table. The checks run side by side, so the times overlap.
+following table. The checks run side by side, so the times overlap. The spec
+check holds the margin searches with their offset ramp and edge search, and
+the four Monte Carlo rows.
 
 =========  ========
 check      time (s)
 =========  ========
-drc        24
-abutment   18
+drc        16
+abutment   16
 lvs        7
-routed     21
-arcs       74
-logic      82
-spec       153
-faults     56
+routed     18
+arcs       52
+logic      55
+spec       109
+faults     40
 =========  ========
 
 The faults check applies ``tests/faults/rdff_slave_on_vssv.patch`` to a copy,
@@ -1620,8 +1624,7 @@ signoff/escrow_latch.toml --only spec`` on two cores (``taskset``), after the
 offset ramp and the edge search were added to them. One search of 26
 transients took 4.2 to 6.8 s for ISOLAT_2 and 7.5 to 8.3 s for RDFF_1,
 against 3.5 to 6.5 s for the 13 transients of the search before, and the
-whole spec check took 103 s against 80 s. The spec time in the table above
-was taken before that change, which should lengthen the CI run by about 23 s.
+whole spec check took 103 s against 80 s.
 
 8. Open items
 =============

@@ -37,7 +37,7 @@ and run pin access on every cell in R0 and MX, and `make check` runs it too.
 reports the worst setup and hold slack at tt and ss with OpenSTA and fails on
 a miss or a `check_setup` finding that `signoff/pending` does not list, and
 `make plots` draws `doc/figures/regfile4.png` from the GDS. `make check` runs
-the block, its DEF check and its timing after the characterised cells and
+the block, its block check and its timing after the characterised cells and
 before sign-off, whose routed check runs DRC and LVS on the block.
 `make block-netlist` refreshes the committed netlist and placement facts.
 
