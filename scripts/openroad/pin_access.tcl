@@ -73,7 +73,7 @@ foreach master $masters {
     if {$origin_x != 0 || $origin_y != 0} {
         fail "[$master getName] has its origin at $origin_x $origin_y, not 0 0"
     }
-    foreach name {VPWR VSSV VGND} {
+    foreach name [fact supplies] {
         set mterm [$master findMTerm $name]
         set found 0
         if {$mterm ne "NULL"} {
