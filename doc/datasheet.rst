@@ -1529,12 +1529,13 @@ defcheck`` in the two-core CI run of section 7. The worst cell of row 1 lies
 ==========
 
 CI must end within 60 minutes on a two-core machine. The whole of ``.ci/run``
-on a fresh clone of this revision, with the crates fetched and the packages
-installed, took 703 s on two cores (``taskset -c 0,1``) of an otherwise idle
-machine, with the antenna check, the block check, the warning and timing
-gates and the report_power test in ``make check``. The characterisation
-times come from that run, where one ngspice process a corner runs the cells
-in turn on one core each, and are listed in the following table.
+on a fresh clone, with the crates fetched and the packages installed, took
+703 s and 791 s in two runs on two cores (``taskset -c 0,1``) of an otherwise
+idle machine, on the regenerated Liberty and on the final revision of the
+antenna check, the block check, the warning and timing gates and the
+report_power test. The characterisation times come from the first run, where
+one ngspice process a corner runs the cells in turn on one core each, and are
+listed in the following table.
 
 ========  ========  ========
 cell      tt (s)    ss (s)
