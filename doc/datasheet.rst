@@ -1290,7 +1290,7 @@ period is 10 ns and the ideal clock has a transition of 0.1 ns. Inputs and
 outputs carry 20% of the period as their largest delay, and RET is launched
 from the falling edge of CLK as RDFF_1 requires.
 FENCE, SLEEP_B and PULSE_B change only with CLK stopped and are held at their
-active-mode values. The worst slacks of the two-core CI run of section 7 are
+active-mode values. The worst slacks of the two-core CI runs of section 7 are
 listed in the following table.
 
 ======  =============  ===========  ============
@@ -1520,7 +1520,7 @@ taps      TAP       9 of 9 at the description's sites
 ========  ========  ================================================================
 
 ``check_power_grid`` passes for each supply. The figures come from ``make
-defcheck`` in the two-core CI run of section 7. The worst cell of row 1 lies
+defcheck`` in the two-core CI runs of section 7. The worst cell of row 1 lies
 1.0 um inside the latch-up distance.
 
 
