@@ -2,8 +2,9 @@
 # harness.sh : counters and verdict lines of the script tests
 # ------------------------------------------------------------------------------
 
-# Sourced after root is set. A script that calls record defines
-# failure_log, which prints the output of its last run.
+# Sourced after root is set, and work must be set before a copy. A script
+# that calls record defines failure_log, which prints the output of its last
+# run.
 
 passed=0
 failed=0
@@ -25,6 +26,14 @@ record() {
         failure_log | sed 's/^/      | /'
         failed=$((failed + 1))
     fi
+}
+
+# A fresh copy of the committed LEF folder in $work/lef for each case, with
+# no output folder left from the case before.
+copy_committed_lef() {
+    rm -rf "$work/lef" "$work/out"
+    mkdir -p "$work/lef"
+    cp "$root"/lef/*.lef "$work/lef/"
 }
 
 finish() {

@@ -20,13 +20,6 @@ trap 'rm -rf "$work"' EXIT
 
 # ---- helpers -------------------------------------------------------------------
 
-# A fresh copy of the committed LEF folder for each case.
-copy() {
-    rm -rf "$work/lef" "$work/out"
-    mkdir -p "$work/lef"
-    cp "$root"/lef/*.lef "$work/lef/"
-}
-
 run() {
     LEF_DIR="$work/lef" make --no-print-directory -C "$root" block BLOCK_OUT="$work/out" >"$work/log" 2>&1
     status=$?
@@ -50,24 +43,24 @@ expect_fail() {
 
 # ---- cases ---------------------------------------------------------------------
 
-copy
+copy_committed_lef
 run
 [ "$status" -eq 0 ] && grep -Eq '^block: route: check_antennas checked [1-9][0-9]* nets and [1-9][0-9]* gate pins, no violation' "$work/log"
 record "1 committed LEF" $? "exit $status, want 0 and the counts of nets and gate pins"
 
 # D of RDFF_1 at 0.001 um² instead of 0.159, so the mcon over each D pin
 # alone is past the ratio of 3.
-copy
+copy_committed_lef
 awk '/^ *PIN D *$/ { pin = 1 } pin && /ANTENNAGATEAREA/ { sub(/0\.159/, "0.001"); pin = 0 } { print }' \
     "$root/lef/RDFF_1.lef" >"$work/lef/RDFF_1.lef"
 grep -q 'ANTENNAGATEAREA 0.001 ' "$work/lef/RDFF_1.lef" || abort "RDFF_1.lef: no D gate area to shrink"
 expect_fail "2 RDFF_1 D gate area shrunk" 'FAIL route: [1-9][0-9]* nets break the antenna ratios'
 
-copy
+copy_committed_lef
 sed -i '/ANTENNAGATEAREA/d' "$work/lef/INV_4.lef"
 expect_fail "3 INV_4 without gate area" 'did not check 8 of [0-9]+ input pins, first read_[01]_[0-3]/A \(INV_4\)'
 
-copy
+copy_committed_lef
 sed -i '/ANTENNA/d' "$work"/lef/*.lef
 expect_fail "4 no antenna data in any LEF" 'did not check ([0-9]+) of \1 input pins'
 
